@@ -7,15 +7,17 @@ COSIM := $(BUILD)/cosim/control.so
 CASES := tests/cases/rf_seed1_012000ns_010111001.pwl tests/cases/rf_seed1_012000ns_10.pwl \
 	tests/cases/rf_seed1_016500ns_10.pwl tests/cases/supply_tone_012000ns.pwl
 CONFIG := signoff/macorel.toml
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem wants a writable HOME with a .xschem folder; CI runs with an empty HOME
 XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists cosim cases tests check chain supply-mismatch plots clean
+.PHONY: all netlists layouts cosim cases tests check chain supply-mismatch plots clean
 
-all: netlists cosim cases
+all: netlists layouts cosim cases
 
 netlists: $(NETLISTS)
 
@@ -23,6 +25,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(dir $@)
 	$(XSCHEM) -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layouts: $(LAYOUTS)
+
+# each script draws its cell in Magic and writes CELL.gds into the folder it runs in
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@) && rm -f $@
+	cd $(dir $@) && $(MAGIC) $(abspath $<) > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "no $@"; exit 1; }
 
 cosim: $(COSIM)
 

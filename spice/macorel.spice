@@ -10,7 +10,10 @@ xtia square_n square_p tia_p tia_n vcm1 ib_tia vdd vss tia
 
 * integrate and dump
 xintegrator tia_p tia_n sum_p sum_n int_p int_n lo en int_rst vcm2 ib_int vdd vss integrator
-xtrim sum_p sum_n trim5 trim4 trim3 trim2 trim1 trim0 half iref_trim vdd vss trim_dac
+* the trim outputs pass zero-valued monitors that the start-up bench reads
+xtrim trim_up trim_down trim5 trim4 trim3 trim2 trim1 trim0 half iref_trim vdd vss trim_dac
+vmonitor_trim_up trim_up sum_p 0
+vmonitor_trim_down trim_down sum_n 0
 xcomparator int_p int_n cmp_clk decision decision_b vdd vss comparator
 
 * references, with zero-valued monitors that the start-up bench reads
@@ -28,6 +31,8 @@ cw_tia_p tia_p vss 10f
 cw_tia_n tia_n vss 10f
 cw_sum_p sum_p vss 10f
 cw_sum_n sum_n vss 10f
+cw_trim_up trim_up vss 10f
+cw_trim_down trim_down vss 10f
 cw_int_p int_p vss 10f
 cw_int_n int_n vss 10f
 cw_decision decision vss 10f
