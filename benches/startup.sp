@@ -19,6 +19,7 @@ xdut rfp rfn low high high low high high low low low low low high decision vdd_d
 
 .save v(vdd_die) v(vss_die) v(xdut.vcm1) v(xdut.vg) v(xdut.tia_p) v(xdut.tia_n) v(xdut.int_p) v(xdut.int_n)
 + i(v.xdut.vmonitor_ib_tia) i(v.xdut.vmonitor_ib_int) i(v.xdut.vmonitor_iref_trim)
++ i(v.xdut.vmonitor_trim_up) i(v.xdut.vmonitor_trim_down)
 .tran 10n 31u
 
 .control
@@ -33,7 +34,9 @@ let int_cm = (v(xdut.int_p) + v(xdut.int_n)) / 2 - v(vss_die)
 let ib_tia = i(v.xdut.vmonitor_ib_tia)
 let ib_int = i(v.xdut.vmonitor_ib_int)
 let iref_trim = i(v.xdut.vmonitor_iref_trim)
-wrdata startup_1us.txt vdd_die vcm1 vg tia_cm int_cm ib_tia ib_int iref_trim
+let trim_up = i(v.xdut.vmonitor_trim_up)
+let trim_down = i(v.xdut.vmonitor_trim_down)
+wrdata startup_1us.txt vdd_die vcm1 vg tia_cm int_cm ib_tia ib_int iref_trim trim_up trim_down
 alterparam ramp=100u
 reset
 tran 100n 130u
@@ -45,6 +48,8 @@ let int_cm = (v(xdut.int_p) + v(xdut.int_n)) / 2 - v(vss_die)
 let ib_tia = i(v.xdut.vmonitor_ib_tia)
 let ib_int = i(v.xdut.vmonitor_ib_int)
 let iref_trim = i(v.xdut.vmonitor_iref_trim)
-wrdata startup_100us.txt vdd_die vcm1 vg tia_cm int_cm ib_tia ib_int iref_trim
+let trim_up = i(v.xdut.vmonitor_trim_up)
+let trim_down = i(v.xdut.vmonitor_trim_down)
+wrdata startup_100us.txt vdd_die vcm1 vg tia_cm int_cm ib_tia ib_int iref_trim trim_up trim_down
 .endc
 .end

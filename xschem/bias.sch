@@ -123,30 +123,129 @@ C {lab_pin.sym} 3620 30 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 3580 0 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 3620 0 0 1 {name=l64 lab=vss}
 T {copy of M1, 10 uA to ota_int} 3660 -10 0 0 0.2 0.2 {}
-T {trim unit reference with a fixed overdrive, so it follows K'} 4000 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=MP4 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -330 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 4020 -270 0 1 {name=l66 lab=threshold}
-C {lab_pin.sym} 3980 -300 0 0 {name=l67 lab=vbp}
-C {lab_pin.sym} 4020 -300 0 1 {name=l68 lab=vdd}
-T {2 uA} 4060 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MV l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 1 {name=l69 lab=threshold}
-C {lab_pin.sym} 4020 30 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 3980 0 0 0 {name=l71 lab=threshold}
-C {lab_pin.sym} 4020 0 0 1 {name=l72 lab=vss}
-T {wide and starved, sits near V_T} 4060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4400 -300 0 0 {name=RTA w=0.5e-6 l=200e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4400 -330 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 4400 -270 0 1 {name=l74 lab=overdrive}
-T {with RTB puts a fifth of vdd above V_T} 4440 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4400 -100 0 0 {name=RTB w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4400 -130 0 1 {name=l75 lab=overdrive}
-C {lab_pin.sym} 4400 -70 0 1 {name=l76 lab=threshold}
-T {136 kohm} 4440 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 200 0 0 {name=MT l=25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 170 0 1 {name=l77 lab=iref_trim}
-C {lab_pin.sym} 4420 230 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 4380 200 0 0 {name=l79 lab=overdrive}
-C {lab_pin.sym} 4420 200 0 1 {name=l80 lab=vss}
-T {0.2 uA at tt for the trim DAC} 4460 190 0 0 0.2 0.2 {}
+T {trim unit reference, V_GS of MTH across rppd, independent of vdd} 4000 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -300 0 0 {name=MTP1 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 -330 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 4020 -270 0 1 {name=l82 lab=trim_top}
+C {lab_pin.sym} 3980 -300 0 0 {name=l83 lab=trim_top}
+C {lab_pin.sym} 4020 -300 0 1 {name=l84 lab=vdd}
+T {diode of the loop current, 2.1 uA at tt} 4060 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -300 0 0 {name=MTP2 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 -330 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 4420 -270 0 1 {name=l86 lab=follow}
+C {lab_pin.sym} 4380 -300 0 0 {name=l87 lab=trim_top}
+C {lab_pin.sym} 4420 -300 0 1 {name=l88 lab=vdd}
+T {copies it into MTH} 4460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=MTF l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l89 lab=trim_top}
+C {lab_pin.sym} 4020 30 0 1 {name=l90 lab=xref}
+C {lab_pin.sym} 3980 0 0 0 {name=l91 lab=follow}
+C {lab_pin.sym} 4020 0 0 1 {name=l92 lab=vss}
+T {follower, holds V_GS(MTH) across RTR} 4060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MTH l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 1 {name=l93 lab=follow}
+C {lab_pin.sym} 4420 30 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 4380 0 0 0 {name=l95 lab=xref}
+C {lab_pin.sym} 4420 0 0 1 {name=l96 lab=vss}
+T {V_GS at 2 uA per square, 0.35 V at tt, spreads over the corners as RTR x CINT does} 4460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 200 0 0 {name=RTR w=0.5e-6 l=318e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 170 0 1 {name=l97 lab=xref}
+C {lab_pin.sym} 4000 230 0 1 {name=l98 lab=vss}
+T {160 kohm, the same poly as RIN} 4040 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -300 0 0 {name=MS4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -330 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 4820 -270 0 1 {name=l100 lab=trim_start}
+C {lab_pin.sym} 4780 -300 0 0 {name=l101 lab=vbp}
+C {lab_pin.sym} 4820 -300 0 1 {name=l102 lab=vdd}
+T {weak pull-up mirrored from the core, under 0.1 uA} 4860 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MS5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -30 0 1 {name=l103 lab=trim_start}
+C {lab_pin.sym} 4820 30 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 4780 0 0 0 {name=l105 lab=xref}
+C {lab_pin.sym} 4820 0 0 1 {name=l106 lab=vss}
+T {holds trim_start low once the loop runs} 4860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 0 0 0 {name=MS6 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -30 0 1 {name=l107 lab=trim_top}
+C {lab_pin.sym} 5220 30 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 5180 0 0 0 {name=l109 lab=trim_start}
+C {lab_pin.sym} 5220 0 0 1 {name=l110 lab=vss}
+T {pulls trim_top down from a dead loop} 5260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -300 0 0 {name=MTO l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 -330 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 5620 -270 0 1 {name=l112 lab=mirror_top}
+C {lab_pin.sym} 5580 -300 0 0 {name=l113 lab=trim_top}
+C {lab_pin.sym} 5620 -300 0 1 {name=l114 lab=vdd}
+T {a sixteenth of the loop current} 5660 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -100 0 0 {name=MTOC l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 -130 0 1 {name=l115 lab=mirror_top}
+C {lab_pin.sym} 5620 -70 0 1 {name=l116 lab=trim_mirror}
+C {lab_pin.sym} 5580 -100 0 0 {name=l117 lab=trim_top}
+C {lab_pin.sym} 5620 -100 0 1 {name=l118 lab=vdd}
+T {cascode in weak inversion on trim_top, so MTO's drain keeps a fixed distance to vdd} 5660 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MTM l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 70 0 1 {name=l119 lab=trim_mirror}
+C {lab_pin.sym} 5620 130 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 5580 100 0 0 {name=l121 lab=trim_mirror}
+C {lab_pin.sym} 5620 100 0 1 {name=l122 lab=vss}
+T {diode of the output mirror, eight fingers like MTS} 5660 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 100 0 0 {name=MTS l=2u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 70 0 1 {name=l123 lab=sink_cascode}
+C {lab_pin.sym} 6020 130 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 5980 100 0 0 {name=l125 lab=trim_mirror}
+C {lab_pin.sym} 6020 100 0 1 {name=l126 lab=vss}
+T {iref_trim, 150 nA at tt for a 13.5 mV step} 6060 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -100 0 0 {name=MTSC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -130 0 1 {name=l127 lab=iref_trim}
+C {lab_pin.sym} 6020 -70 0 1 {name=l128 lab=sink_cascode}
+C {lab_pin.sym} 5980 -100 0 0 {name=l129 lab=follow}
+C {lab_pin.sym} 6020 -100 0 1 {name=l130 lab=vss}
+T {cascode on follow, the DAC's gate moves with vdd} 6060 -110 0 0 0.2 0.2 {}
+T {trim DAC start-up kick: pulls the DAC's mirror gate down until the units reach about 84% of their current} 6600 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -300 0 0 {name=MKS l=4u w=14u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6620 -330 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 6620 -270 0 1 {name=l132 lab=sense}
+C {lab_pin.sym} 6580 -300 0 0 {name=l133 lab=iref_trim}
+C {lab_pin.sym} 6620 -300 0 1 {name=l134 lab=vdd}
+T {fourteen copies of a DAC unit} 6660 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -100 0 0 {name=MKRC l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 -130 0 1 {name=l135 lab=sense}
+C {lab_pin.sym} 6620 -70 0 1 {name=l136 lab=compare_cascode}
+C {lab_pin.sym} 6580 -100 0 0 {name=l137 lab=follow}
+C {lab_pin.sym} 6620 -100 0 1 {name=l138 lab=vss}
+T {cascode on follow} 6660 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 100 0 0 {name=MKR l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 70 0 1 {name=l139 lab=compare_cascode}
+C {lab_pin.sym} 6620 130 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 6580 100 0 0 {name=l141 lab=trim_mirror}
+C {lab_pin.sym} 6620 100 0 1 {name=l142 lab=vss}
+T {two fingers of MTS, 0.89 of what MKS carries once settled} 6660 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -300 0 0 {name=MKD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -330 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 7020 -270 0 1 {name=l144 lab=sense}
+C {lab_pin.sym} 6980 -300 0 0 {name=l145 lab=sense}
+C {lab_pin.sym} 7020 -300 0 1 {name=l146 lab=vdd}
+T {carries what MKS falls short of MKR} 7060 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -300 0 0 {name=MKC l=0.5u w=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7420 -330 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 7420 -270 0 1 {name=l148 lab=kick}
+C {lab_pin.sym} 7380 -300 0 0 {name=l149 lab=sense}
+C {lab_pin.sym} 7420 -300 0 1 {name=l150 lab=vdd}
+T {eight times the shortfall} 7460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 100 0 0 {name=MKZ l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 70 0 1 {name=l151 lab=kick}
+C {lab_pin.sym} 7020 130 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 6980 100 0 0 {name=l153 lab=trim_mirror}
+C {lab_pin.sym} 7020 100 0 1 {name=l154 lab=vss}
+T {one finger of MTS, holds kick at vss while MKC gives less, so MKK releases fully} 7060 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7400 100 0 0 {name=MKN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7420 70 0 1 {name=l155 lab=kick}
+C {lab_pin.sym} 7420 130 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 7380 100 0 0 {name=l157 lab=kick}
+C {lab_pin.sym} 7420 100 0 1 {name=l158 lab=vss}
+T {diode for MKK} 7460 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7800 100 0 0 {name=MKK l=0.45u w=1.5u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7820 70 0 1 {name=l159 lab=iref_trim}
+C {lab_pin.sym} 7820 130 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 7780 100 0 0 {name=l161 lab=kick}
+C {lab_pin.sym} 7820 100 0 1 {name=l162 lab=vss}
+T {pulls up to 1.4 uA from the DAC gate, thick oxide so it leaks nothing once released} 7860 90 0 0 0.2 0.2 {}
