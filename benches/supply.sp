@@ -1,74 +1,0 @@
-Macorel decision shift under a 20 mV, 20 MHz supply tone
-.include ../spice/tia.spice
-.include ../spice/integrator.spice
-.include ../spice/macorel.spice
-
-* supply through the package to the on-die decoupling
-* quiet bit at 11.5 us, the tone in eight phases from 12 us, quiet bit at 16 us
-vsupply supply supply_tone {vdd}
-asupply_tone [%v(supply_tone)] supply_tone_file
-.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_012000ns.pwl" amploffset=[0] amplscale=[1])
-rpackage_vdd supply vdd_package 0.5
-lpackage_vdd vdd_package vdd_die 1n
-rpackage_vss 0 vss_package 0.5
-lpackage_vss vss_package vss_die 1n
-
-* antenna port, 2 x 50 ohm, silent until the 1 and 0 that start at 16.5 us
-arf_p [%v(source_p)] rf_positive
-arf_n [%v(source_n)] rf_negative
-.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_016500ns_10.pwl" amploffset=[0] amplscale=[0.5])
-.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_016500ns_10.pwl" amploffset=[0] amplscale=[-0.5])
-rsource_p source_p rfp 50
-rsource_n source_n rfn 50
-
-
-* link side: clock and reset from kit cells on the board supply
-vboard board 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-xclock clk clock_source board 0 sg13g2_buf_2
-* released so that the framing starts on the link's boundary at 0.5 us
-vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 437.5n 0 437.6n {vdd})
-xreset rst_n reset_source board 0 sg13g2_buf_2
-xsync sync board 0 sg13g2_tielo
-
-* receiver and its output loads
-xdut rfp rfn clk rst_n sync bit_out bit_valid cal_done vdd_die vss_die macorel
-cbit_out bit_out 0 50f
-cbit_valid bit_valid 0 50f
-ccal_done cal_done 0 50f
-
-.save v(vdd_die) v(vss_die) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
-+ v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
-+ v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 17.52u
-
-.control
-* the calibration runs at reltol = 1e-3 with the trtol of 1 that ngspice sets for XSPICE devices;
-* trtol = 7 here let single steps cross a comparator regeneration until the step collapsed
-option reltol=1e-3
-stop when time > 16.45u
-run
-delete all
-
-* the 2.44 GHz signal needs reltol = 1e-4, under which trtol = 7 halves the time points
-option reltol=1e-4
-set xtrtol=7
-resume
-let vdd_die = v(vdd_die) - v(vss_die)
-let rst_n = v(rst_n)
-let cal_done = v(cal_done)
-let cmp_clk = v(xdut.cmp_clk) - v(vss_die)
-let half = v(xdut.half) - v(vss_die)
-let decision = v(xdut.decision) - v(vss_die)
-let trim5 = v(xdut.trim5) - v(vss_die)
-let trim4 = v(xdut.trim4) - v(vss_die)
-let trim3 = v(xdut.trim3) - v(vss_die)
-let trim2 = v(xdut.trim2) - v(vss_die)
-let trim1 = v(xdut.trim1) - v(vss_die)
-let trim0 = v(xdut.trim0) - v(vss_die)
-let int_diff = v(xdut.xanalog.int_p) - v(xdut.xanalog.int_n)
-set wr_singlescale
-set wr_vecnames
-wrdata supply.txt vdd_die cal_done cmp_clk int_diff
-.endc
-.end
