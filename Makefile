@@ -4,10 +4,11 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/control.so
-CASES := tests/cases/rf_seed1_012000ns_010111001.pwl tests/cases/rf_seed1_012000ns_10.pwl \
-	tests/cases/rf_seed1_016500ns_10.pwl tests/cases/supply_tone_012000ns.pwl
+CASES := tests/cases/rf_seed1_006500ns_010111001.pwl tests/cases/rf_seed1_009600ns_1.pwl \
+	tests/cases/supply_tone_007600ns_4.pwl
 CONFIG := signoff/macorel.toml
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+EXTRACTED := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.merged.spice,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem wants a writable HOME with a .xschem folder; CI runs with an empty HOME
@@ -15,9 +16,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts cosim cases tests check chain supply-mismatch plots clean
+.PHONY: all netlists layouts extracted cosim cases tests check chain crossings votes plots clean
 
-all: netlists layouts cosim cases
+all: netlists layouts extracted cosim cases
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(dir $@) && $(MAGIC) $(abspath $<) > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/layout/$*.log; echo "no $@"; exit 1; }
 
+extracted: $(EXTRACTED)
+
+# Magic extracts one device per finger, which triples the transistor count of the chain; the
+# netlist that the chain simulates joins the fingers of each device again
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $* > $(BUILD)/extracted/$*.log 2>&1 || { cat $(BUILD)/extracted/$*.log; exit 1; }
+	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
 cosim: $(COSIM)
 
 # vlnggen names the library after the first .v file, so the wrapper is copied under that name
@@ -41,7 +50,7 @@ $(COSIM): rtl/control.sv rtl/control_cosim.sv
 	@rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cp rtl/control.sv rtl/control_cosim.sv $(BUILD)/cosim/
 	cp rtl/control_cosim.sv $(BUILD)/cosim/control.v
-	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module control_cosim -Wno-fatal control.sv control.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module control_cosim --x-initial-edge -Wno-fatal control.sv control.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 cases: $(CASES)
@@ -51,9 +60,11 @@ tests/cases/rf_seed%.pwl: measure/signal.py
 	python3 -m measure.signal rf --seed $(word 1,$(subst _, ,$*)) \
 		--start $(patsubst %ns,%e-9,$(word 2,$(subst _, ,$*))) --bits $(word 3,$(subst _, ,$*)) --output $@
 
-tests/cases/supply_tone_%ns.pwl: measure/signal.py
+# named supply_tone_STARTns_PHASES.pwl
+tests/cases/supply_tone_%.pwl: measure/signal.py
 	@mkdir -p $(dir $@)
-	python3 -m measure.signal supply --start $*e-9 --output $@
+	python3 -m measure.signal supply --start $(patsubst %ns,%e-9,$(word 1,$(subst _, ,$*))) \
+		--phases $(word 2,$(subst _, ,$*)) --output $@
 
 tests:
 	python3 -m pytest -q tests
@@ -61,18 +72,25 @@ tests:
 chain: all
 	signoff sim $(CONFIG) chain --corner tt
 
+# every configuration in signoff/, the drawn cells' first because they are short
 check: all tests
+	signoff run signoff/squarer.toml
+	signoff run signoff/ota_tia.toml
 	signoff run $(CONFIG)
 
-# the supply bench on fixed-seed mismatch samples, too long for CI; its figures go to the datasheet
-supply-mismatch: all
-	for corner in tt slow fast; do \
-		signoff sim $(CONFIG) supply --corner $$corner --samples 8 --out $(BUILD)/signoff/supply_mismatch_$$corner || exit 1; \
-	done
+# vote counts of the trim search from a Monte Carlo of the search, about two minutes
+votes:
+	python3 -m measure.votes
 
-# the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib)
-plots:
+# each block's shortest benches at the crossings of the ranges, outside CI; the datasheet records them
+crossings: all
+	signoff run crossings/macorel.toml
+
+# the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib), and
+# the drawn cells from their GDS through KLayout's Python
+plots: layouts
 	python3 doc/plots.py $(BUILD)/signoff/macorel/spec
+	$(PYTHON_EXE) doc/layout_plots.py $(basename $(notdir $(LAYOUTS)))
 
 clean:
 	rm -rf $(BUILD) spec

@@ -1,32 +1,33 @@
-Macorel offset calibration, verify bit and one bit of each sign
+Macorel offset calibration from a supply ramp, supply tone, one bit of signal and a supply move
 .include ../spice/tia.spice
 .include ../spice/integrator.spice
 .include ../spice/macorel.spice
 
 * supply through the package to the on-die decoupling
-vsupply supply 0 {vdd}
+* 1 us ramp from zero, the tone in four phases from 7.6 us, the move to vdd_moved from 10.1 to 11.1 us
+vsupply supply supply_tone pwl(0 0 1u {vdd} 10.1u {vdd} 11.1u {vdd_moved})
+asupply_tone [%v(supply_tone)] supply_tone_file
+.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_007600ns_4.pwl" amploffset=[0] amplscale=[1])
 rpackage_vdd supply vdd_package 0.5
 lpackage_vdd vdd_package vdd_die 1n
 rpackage_vss 0 vss_package 0.5
 lpackage_vss vss_package vss_die 1n
 
-* antenna port, 2 x 50 ohm, silent until the 1 and 0 that start at 12 us
+* antenna port, 2 x 50 ohm, silent but for a 1 from 9.6 us
 arf_p [%v(source_p)] rf_positive
 arf_n [%v(source_n)] rf_negative
-.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_012000ns_10.pwl" amploffset=[0] amplscale=[0.5])
-.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_012000ns_10.pwl" amploffset=[0] amplscale=[-0.5])
+.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_009600ns_1.pwl" amploffset=[0] amplscale=[0.5])
+.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_009600ns_1.pwl" amploffset=[0] amplscale=[-0.5])
 rsource_p source_p rfp 50
 rsource_n source_n rfn 50
 
-
-* link side: clock and reset from kit cells on the board supply
-vboard board 0 {vdd}
+* link side: clock and reset from kit cells on the same supply, which ramps with the die's
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-xclock clk clock_source board 0 sg13g2_buf_2
-* released so that the framing starts on the link's boundary at 0.5 us
-vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 437.5n 0 437.6n {vdd})
-xreset rst_n reset_source board 0 sg13g2_buf_2
-xsync sync board 0 sg13g2_tielo
+xclock clk clock_source supply 0 sg13g2_buf_2
+* released at the end of the ramp, so the framing starts at 1.1 us
+vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 1.03125u 0 1.03135u {vdd})
+xreset rst_n reset_source supply 0 sg13g2_buf_2
+xsync sync supply 0 sg13g2_tielo
 
 * receiver and its output loads
 xdut rfp rfn clk rst_n sync bit_out bit_valid cal_done vdd_die vss_die macorel
@@ -37,19 +38,26 @@ ccal_done cal_done 0 50f
 .save v(vdd_die) v(vss_die) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 13.02u
+.tran 5n 11.6u 0 0.9n
 
 .control
-* the calibration runs at reltol = 1e-3 with the trtol of 1 that ngspice sets for XSPICE devices;
-* trtol = 7 here let single steps cross a comparator regeneration until the step collapsed
+* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
+* points. The step limit of 0.9 ns, under the logic's 1 ns output delay, keeps the cosimulation
+* from cutting a step back, which stopped runs with a time step too small.
+set xtrtol=7
 option reltol=1e-3
-stop when time > 11.95u
+stop when time > 9.55u
 run
 delete all
 
-* the 2.44 GHz signal needs reltol = 1e-4, under which trtol = 7 halves the time points
+* the 2.44 GHz bit needs reltol = 1e-4
 option reltol=1e-4
-set xtrtol=7
+stop when time > 10.08u
+resume
+delete all
+
+* back to the clocked setting once the signal bit has been strobed
+option reltol=1e-3
 resume
 let vdd_die = v(vdd_die) - v(vss_die)
 let rst_n = v(rst_n)

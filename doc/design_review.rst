@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before the first circuit was built. The first review worked concrete
 cases through the plan without simulating and found R1 to R12; the plan was changed for each before design
 started. The second review, also by reading alone, found S1 to S4 after the first circuit was
-planned. Each finding keeps its id here with the run or test that now covers it. Figures quoted
-below name their run in the datasheet.
+planned. A third review read the first chain as built, with its netlists, benches, results and run
+times, and found T1 to T9. Each finding keeps its id here with the run or test that now covers it.
+Figures quoted below name their run in the datasheet.
 
 First review
 ------------
@@ -112,10 +113,9 @@ Second review
      - serious
      - On matched devices the supply tone only reaches the common mode, so the supply row reads
        almost nothing; offsets turn it into a differential shift.
-     - The case held: matched devices read 0.13% at tt and seven mismatch samples 0.55 to 4.82%,
-       inside the 20% limit, so the circuit is unchanged.
-     - make supply-mismatch (8 samples at each corner, outside CI for its CPU time); tt has run,
-       with sample 7 stopped by the simulator, and slow and fast are listed in signoff/pending
+     - The supply tone is read after trim in the calibration bench, on its 8 mismatch samples at
+       every corner; seven tt samples of the first chain read 0.55 to 4.82%.
+     - row supply_tone (calibration.supply_shift_pct), 8 samples at tt, slow and fast
    * - S3
      - serious
      - The clk edge that samples sync was not defined; one clk of difference inverts the LO and
@@ -127,6 +127,94 @@ Second review
    * - S4
      - serious
      - Calibration could finish before the bias had settled, freezing a wrong code.
-     - The logic waits 4 bit periods (2 us) before the search, rst_n must stay low until the supply
-       ramp has ended, and the project holds its own start-up row to 1.5 us so the wait covers it.
-     - row startup_before_search of the project's own configuration
+     - rst_n must stay low until the supply ramp has ended. Every calibration run starts from a
+       1 us supply ramp with rst_n released at its end, and the project holds its own start-up
+       row, which also watches one trim DAC unit, to 1.0 us, inside the wait before the search.
+     - calibration bench (every row of it starts from the ramp); row startup_before_search
+
+Review of the first chain
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The sign-off run took 8.1 CPU hours, so a 2-core machine would pass CI's 120 minutes.
+     - A shorter calibration, the supply bench merged into the calibration bench, one bit of
+       2.44 GHz signal per calibration run, and the clocked phases back at trtol 7 once the
+       time-step stop was understood; computed and measured run-time tables.
+     - run-time tables in the design notes; .ci/run prints the wall time and the CPU sum
+   * - T2
+     - serious
+     - ngspice stopped with a time step too small a fraction of a nanosecond after a strobe, so a
+       run failed its rows with no change to the circuit.
+     - Reduced to a 2.5 us deck that stops within 8 seconds. The stop needs the cosimulated logic
+       declared irreversible and is a step cut, not a Newton failure; every analog step is now held
+       under the logic's 1 ns output delay, and both stopping decks run through.
+     - design notes (time step too small); the whole sign-off run, every run of which must end
+   * - T3
+     - serious
+     - The trim unit current went as vdd squared, so a supply move after calibration scaled the
+       trim and moved the residual by a fifth of the untrimmed offset.
+     - The unit current is a threshold voltage over an rppd resistor, the material of RIN, with
+       feedback; it moves by under 0.5% across 1.08 to 1.32 V. Every calibration run moves the
+       supply to the corner's far end and reads the residual there.
+     - row residual_after_supply_move, 8 samples at tt, slow and fast
+   * - T4
+     - serious
+     - The trim DAC's mirror gate was pulled down by 200 nA after power-up, so the unit currents
+       needed about 2.3 us and a short wait froze a wrong code.
+     - A start-up kick pulls the DAC gate down until 14 sensing units carry 84% of their final
+       current and then releases. Calibration runs start from the ramp.
+     - start-up row (settle_us now includes one unit's current); the calibration bench
+   * - T5
+     - serious
+     - A wrong decision at distance d from the trip point leaves a residual of half a step plus d,
+       and the noiseless benches cannot show how often noise causes it.
+     - Decision noise at the strobe from a .noise run of the chain in its calibration state, and
+       vote counts per step from a Monte Carlo of the logic's search against the margin, for a
+       failure rate under 1e-4.
+     - noise bench; make votes; design notes (calibration noise and vote counts)
+   * - T6
+     - serious
+     - The planted circuit fault edited only ota_tia's schematic, which no longer reaches the
+       simulation once ota_tia is extracted.
+     - The patch makes the same slip in the schematic and in the layout script, and the fault's
+       build remakes the extracted netlist.
+     - [[fault]] tia_cmfb_zero_bypassed in the chain's and ota_tia's configurations
+   * - T7
+     - minor
+     - The TIA's loop gain is about 2 at 20 MHz, so its gain follows the OTA's gm, not RF.
+     - The chain model takes the TIA's closed-loop gain from its block run.
+     - model_agreement, not built yet (listed in signoff/pending)
+   * - T8
+     - minor
+     - A fault that lowers the conversion gain moves transistors and model alike, so
+       model_agreement cannot catch it.
+     - The model's fault is caught by a binding row on a model figure.
+     - fault-model, not built yet (listed in signoff/pending)
+   * - T9
+     - minor
+     - The measurement expected exactly 18 strobes in groups of three, and the logic's 2-bit vote
+       counter would turn 5 votes into 1.
+     - The logic's counters are sized from its parameters, which it checks at elaboration; the
+       measurement reads the wait and the vote counts from the logic and refuses a search whose
+       codes do not follow its own decisions.
+     - tests/test_calibration.py (unequal vote counts in both orders, garbled searches)
+
+Architecture changes after the third review
+-------------------------------------------
+
+The supply tone, the supply move and the signal bit moved into the calibration bench, which starts
+from a supply ramp. The trim reference became a threshold over rppd, and the trim DAC gained a
+start-up kick. The search waits 2 bit periods and takes its vote counts per step from the noise
+estimate. The squarer and ota_tia are drawn and the chain runs on their extracted layouts, with
+each device's fingers joined again in the netlist it simulates.
+

@@ -1,13 +1,23 @@
+import os
+import pathlib
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from measure import waves
 
-VOTES = 3
-STEPS = 6
 BIT_S = 500e-9
 TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+START_CODE = 0b100000
+CONTROL = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "control.sv"
+MOVED_TOLERANCE_V = 20e-3
+
+# bits after cal_done, in the order the calibration bench plays them
+VERIFY = 0
+TONE = (1, 2, 3, 4)
+SIGNAL = 5
+MOVED = 8
 
 
 @dataclass
@@ -18,18 +28,46 @@ class Trial:
     high: bool
 
 
-def trials(codes, halves, voltages, decisions):
-    """Group the search's strobes into its six steps of three votes each."""
-    if len(codes) != STEPS * VOTES:
-        raise waves.MeasurementError(f"the search has {len(codes)} strobes, not {STEPS * VOTES}")
-    result = []
-    for step in range(STEPS):
-        part = slice(step * VOTES, (step + 1) * VOTES)
+def search_parameters(path=CONTROL):
+    """The logic's wait before the search and its votes per step, highest trim bit first."""
+    text = pathlib.Path(path).read_text()
+    wait = re.search(r"parameter\s+int\s+WAIT_BITS\s*=\s*(\d+)", text)
+    votes = re.search(r"parameter\s+logic\s*\[23:0\]\s*VOTES\s*=\s*24'h([0-9a-fA-F]{6})\b", text)
+    if not wait or not votes:
+        raise waves.MeasurementError(f"{path} has no WAIT_BITS or VOTES default that can be read")
+    return int(wait[1]), [int(digit, 16) for digit in votes[1]]
+
+
+def trials(codes, halves, voltages, decisions, votes):
+    """Group the search's strobes into its steps, each with its own count of votes."""
+    if len(codes) != sum(votes):
+        raise waves.MeasurementError(f"the search has {len(codes)} strobes, not {sum(votes)}")
+    result, first = [], 0
+    for step, count in enumerate(votes):
+        part = slice(first, first + count)
+        first += count
         if len(set(codes[part])) != 1 or len(set(halves[part])) != 1:
             raise waves.MeasurementError(f"step {step} changes its code between votes")
-        result.append(Trial(int(codes[part][0]), int(halves[part][0]), float(np.mean(voltages[part])),
-                            int(np.sum(decisions[part])) * 2 > VOTES))
+        # in a noiseless run the votes of a step agree, so the last, most settled one stands for them
+        result.append(Trial(int(codes[part][-1]), int(halves[part][-1]), float(voltages[part][-1]),
+                            int(np.sum(decisions[part])) * 2 > count))
     return result
+
+
+def check_search(search, final_code):
+    """Refuse a search whose codes do not follow its own majority decisions."""
+    code = START_CODE
+    for step, trial in enumerate(search):
+        bit = len(TRIM_BITS) - 1 - step
+        if trial.code != code or trial.half != 1:
+            raise waves.MeasurementError(f"step {step} tries code {trial.code:06b} half {trial.half}, "
+                                         f"the decisions before it give {code:06b} half 1")
+        if trial.high:
+            code &= ~(1 << bit)
+        if bit > 0:
+            code |= 1 << (bit - 1)
+    if final_code != code:
+        raise waves.MeasurementError(f"the search ends at {final_code:06b}, its decisions give {code:06b}")
 
 
 def bracket(search):
@@ -45,18 +83,40 @@ def distance_to_bracket(voltage, ends):
     return max(abs(voltage - end) for end in ends)
 
 
-def integrated_signal(one, zero):
-    signal = (one - zero) / 2
+def integrated_signal(one, quiet):
+    signal = one - quiet
     if signal <= 0:
-        raise waves.MeasurementError(f"a 1 integrates to {one:.4g} V and a 0 to {zero:.4g} V")
+        raise waves.MeasurementError(f"a 1 integrates to {one:.4g} V against {quiet:.4g} V quiet")
     return signal
 
 
+def tone_shift(baseline, toned):
+    """Worst shift over the tone's phase, from shifts read at 0, 90, 180 and 270 degrees.
+
+    The shift is fitted as c + a cos(phase) + b sin(phase), whose largest magnitude is
+    |c| + sqrt(a^2 + b^2); the fourth phase over-determines the fit and bounds its error.
+    """
+    if len(toned) != 4:
+        raise waves.MeasurementError(f"{len(toned)} toned bits, expected 4")
+    shifts = np.asarray(toned, dtype=float) - baseline
+    in_phase = (shifts[0] - shifts[2]) / 2
+    quadrature = (shifts[1] - shifts[3]) / 2
+    return abs(np.mean(shifts)) + np.hypot(in_phase, quadrature)
+
+
+def moved_supply():
+    value = os.environ.get("SIGNOFF_VDD_MOVED")
+    if value is None:
+        raise waves.MeasurementError("SIGNOFF_VDD_MOVED is not set, so the supply move cannot be checked")
+    return float(value)
+
+
 def main():
+    wait_bits, votes = search_parameters()
     data = waves.read(waves.run_folder() / "calibration.txt")
     time = waves.column(data, "time")
-    vdd = float(np.median(waves.column(data, "vdd_die")))
-    level = vdd / 2
+    vdd_die = waves.column(data, "vdd_die")
+    level = float(np.median(vdd_die)) / 2
 
     release = waves.crossings(time, waves.column(data, "rst_n"), level, rising=True)
     done = waves.crossings(time, waves.column(data, "cal_done"), level, rising=True)
@@ -72,25 +132,43 @@ def main():
     halves = (waves.sample(time, waves.column(data, "half"), strobes) > level).astype(int)
     decided = (waves.sample(time, waves.column(data, "decision"), strobes + 20e-9) > level).astype(int)
 
-    before = np.nonzero(strobes < done[0])[0][-STEPS * VOTES:]
+    before = np.nonzero(strobes < done[0])[0]
     after = np.nonzero(strobes > done[0])[0]
-    if after.size < 3:
-        raise waves.MeasurementError("fewer than three bits after calibration")
-    search = trials(codes[before], halves[before], held[before], decided[before])
+    if before.size != wait_bits + sum(votes):
+        raise waves.MeasurementError(f"{before.size} strobes before cal_done, the logic gives "
+                                     f"{wait_bits} waiting and {sum(votes)} searching")
+    if after.size <= MOVED:
+        raise waves.MeasurementError(f"only {after.size} bits after calibration")
+    search_strobes = before[wait_bits:]
+    search = trials(codes[search_strobes], halves[search_strobes], held[search_strobes],
+                    decided[search_strobes], votes)
+    check_search(search, int(codes[after[VERIFY]]))
     ends = bracket(search)
-    final, one, zero = held[after[:3]]
-    signal = integrated_signal(one, zero)
+
+    moved_vdd = float(np.interp(strobes[after[MOVED]], time, vdd_die))
+    if abs(moved_vdd - moved_supply()) > MOVED_TOLERANCE_V:
+        raise waves.MeasurementError(f"the supply reads {moved_vdd:.3f} V after the move, "
+                                     f"not {moved_supply():.3f} V")
+
+    verify = held[after[VERIFY]]
+    signal = integrated_signal(held[after[SIGNAL]], verify)
+    shift = tone_shift(verify, held[after[list(TONE)]])
 
     for trial in search:
         print(f"calibration: code {trial.code:06b} half {trial.half} {1e3 * trial.voltage:8.2f} mV "
               f"{'high' if trial.high else 'low'}")
-    print(f"calibration: final code {codes[after[0]]:06b}, bracket {1e3 * ends[0]:.2f} to {1e3 * ends[1]:.2f} mV")
+    print(f"calibration: final code {codes[after[VERIFY]]:06b}, bracket {1e3 * ends[0]:.2f} to {1e3 * ends[1]:.2f} mV")
+    for phase, index in zip((0, 90, 180, 270), TONE):
+        print(f"calibration: tone at {phase:3d} deg shifts the decision by {1e3 * (held[after[index]] - verify):+.3f} mV")
+    print(f"calibration: {1e3 * held[after[MOVED]]:.2f} mV held after the supply moved to {moved_vdd:.3f} V")
     waves.report({
-        "residual_pct": 100 * distance_to_bracket(final, ends) / signal,
+        "residual_pct": 100 * distance_to_bracket(verify, ends) / signal,
         "untrimmed_pct": 100 * distance_to_bracket(search[0].voltage, ends) / signal,
         "cal_bits": (done[0] - release[0]) / BIT_S,
+        "supply_shift_pct": 100 * shift / signal,
+        "residual_moved_pct": 100 * distance_to_bracket(held[after[MOVED]], ends) / signal,
         "integrated_mv": 1e3 * signal,
-        "final_code": codes[after[0]],
+        "final_code": codes[after[VERIFY]],
     })
     return 0
 

@@ -9,6 +9,7 @@ SPAN_HZ = 200e6
 TONES = 64
 OFFSET_HZ = 20e6
 BIT_S = 500e-9
+RESET_S = 25e-9
 RMS_V = 10e-3
 STEP_S = 10e-12
 
@@ -65,10 +66,14 @@ def write_case(path, bits, start, seed):
 
 
 def write_supply_tone(path, start, phases=8, amplitude=20e-3, step=0.25e-9):
-    """A 20 MHz tone that steps its phase by 360/phases degrees at each bit boundary."""
-    times = np.arange(start, start + phases * BIT_S + step / 2, step)
+    """A 20 MHz tone that steps its phase by 360/phases degrees from one bit to the next.
+
+    Each phase holds from the start of the reset cycle before its bit, so the steps fall where the
+    integrator is shorted, and every bit integrates its phase whole.
+    """
+    times = np.arange(start - RESET_S, start + phases * BIT_S - RESET_S + step / 2, step)
     relative = times - start
-    phase = 2 * np.pi / phases * np.minimum(np.floor(relative / BIT_S), phases - 1)
+    phase = 2 * np.pi / phases * np.minimum(np.floor((relative + RESET_S) / BIT_S), phases - 1)
     values = amplitude * np.sin(2 * np.pi * OFFSET_HZ * relative + phase)
     description = f"supply tone {1e3 * amplitude:g} mV peak at {OFFSET_HZ / 1e6:g} MHz in {phases} phases"
     write_points(path, description, times, values, step, 5)
@@ -80,13 +85,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="tone phases of the rf signal")
     parser.add_argument("--bits", help="rf bit string, first bit first")
     parser.add_argument("--start", type=float, required=True, help="first bit boundary in s")
+    parser.add_argument("--phases", type=int, default=8, help="supply tone phases, one bit each")
     parser.add_argument("--output", type=pathlib.Path, required=True)
     arguments = parser.parse_args(argv)
 
     if arguments.start <= STEP_S or round(arguments.start / 50e-9, 6) % 1:
         parser.error("start must be a positive multiple of 50 ns")
     if arguments.kind == "supply":
-        write_supply_tone(arguments.output, arguments.start)
+        if arguments.phases < 1:
+            parser.error("the supply tone needs at least one phase")
+        write_supply_tone(arguments.output, arguments.start, phases=arguments.phases)
         return 0
     if arguments.seed is None or not arguments.bits or set(arguments.bits) - {"0", "1"}:
         parser.error("rf needs --seed and --bits made of 0 and 1")

@@ -1,6 +1,7 @@
 module control #(
-    parameter int WAIT_BITS = 4,
-    parameter int VOTES = 3
+    parameter int WAIT_BITS = 2,
+    // votes of each search step, four bits a step, the step that decides trim[0] lowest
+    parameter logic [23:0] VOTES = 24'h331111
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,6 +23,27 @@ module control #(
     localparam logic [4:0] STROBE_CYCLE = 5'd18;
 
     typedef enum logic [1:0] {WAIT, SEARCH, FINISH, RUN} state_t;
+
+    function automatic int most_votes();
+        int most = 1;
+        for (int step = 0; step < 6; step++)
+            if (int'(VOTES[4 * step +: 4]) > most) most = int'(VOTES[4 * step +: 4]);
+        return most;
+    endfunction
+
+    // counters are as wide as the parameters need, so no count wraps
+    localparam int VOTE_WIDTH = $clog2(most_votes() + 1);
+    localparam int WAIT_WIDTH = $clog2(WAIT_BITS + 1);
+
+    // parameter checks
+    if (WAIT_BITS < 1) begin : wait_check
+        $error("WAIT_BITS must allow at least one bit period before the search");
+    end
+    for (genvar step = 0; step < 6; step++) begin : vote_check
+        if (VOTES[4 * step] == 1'b0) begin : odd
+            $error("each search step needs an odd count of votes");
+        end
+    end
 
     // reset synchroniser
     logic [1:0] reset_sync;
@@ -72,14 +94,20 @@ module control #(
         else          cmp_clk <= (cycle == STROBE_CYCLE);
 
     // trim search
-    state_t     state;
-    logic [4:0] wait_count;
-    logic [2:0] step;
-    logic [1:0] vote_count;
-    logic [1:0] high_votes;
-    logic       majority_high;
+    state_t                state;
+    logic [WAIT_WIDTH-1:0] wait_count;
+    logic [2:0]            step;
+    logic [VOTE_WIDTH-1:0] vote_count;
+    logic [VOTE_WIDTH-1:0] high_votes;
+    logic [VOTE_WIDTH-1:0] high_total;
+    logic [3:0]            step_votes;
+    logic                  last_vote;
+    logic                  majority_high;
 
-    assign majority_high = (high_votes + 2'(decision)) > 2'(VOTES / 2);
+    assign high_total    = high_votes + VOTE_WIDTH'(decision);
+    assign step_votes    = VOTES[4 * step +: 4];
+    assign last_vote     = (int'(vote_count) == int'(step_votes) - 1);
+    assign majority_high = (2 * int'(high_total) > int'(step_votes));
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -96,13 +124,13 @@ module control #(
             case (state)
                 WAIT:
                     if (bit_end) begin
-                        wait_count <= wait_count + 5'd1;
-                        if (wait_count == 5'(WAIT_BITS - 1)) state <= SEARCH;
+                        wait_count <= wait_count + 1'b1;
+                        if (int'(wait_count) == WAIT_BITS - 1) state <= SEARCH;
                     end
 
                 SEARCH:
                     if (bit_end) begin
-                        if (vote_count == 2'(VOTES - 1)) begin
+                        if (last_vote) begin
                             vote_count <= '0;
                             high_votes <= '0;
                             if (majority_high) trim[step] <= 1'b0;
@@ -114,8 +142,8 @@ module control #(
                                 step <= step - 3'd1;
                             end
                         end else begin
-                            vote_count <= vote_count + 2'd1;
-                            high_votes <= high_votes + 2'(decision);
+                            vote_count <= vote_count + 1'b1;
+                            high_votes <= high_total;
                         end
                     end
 

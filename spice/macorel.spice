@@ -1,4 +1,5 @@
-* Macorel analog chain and top level. Every net carries an estimated 10 fF of wiring to vss.
+* Every net carries an estimated 10 fF of wiring to vss, but for the squarer's outputs, whose
+* wiring the squarer's extracted layout holds.
 
 .subckt macorel_analog rfp rfn lo en int_rst cmp_clk cal trim5 trim4 trim3 trim2 trim1 trim0 half
 + decision vdd vss
@@ -25,8 +26,6 @@ vmonitor_iref_trim iref_trim_bias iref_trim 0
 * wiring estimate
 cw_rfp rfp vss 10f
 cw_rfn rfn vss 10f
-cw_square_p square_p vss 10f
-cw_square_n square_n vss 10f
 cw_tia_p tia_p vss 10f
 cw_tia_n tia_n vss 10f
 cw_sum_p sum_p vss 10f
@@ -81,7 +80,8 @@ acontrol_out [cal_done_d bit_valid_d bit_out_d half_d trim5_d trim4_d trim3_d tr
 * in front of it cross in well under 100 ps.
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-.model control d_cosim simulation="$ROOT/build/cosim/control.so"
+* The benches keep every analog step under this output delay, so the cosimulation never cuts a step back.
+.model control d_cosim simulation="$ROOT/build/cosim/control.so" delay=1n
 
 * logic output buffers
 xlo_buffer lo lo_l vdd vss sg13g2_buf_2

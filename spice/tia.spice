@@ -23,14 +23,11 @@ XRground_p inp vss vss rppd w=0.5e-6 l=42.8e-6 m=1 b=0
 XRground_n inn vss vss rppd w=0.5e-6 l=42.8e-6 m=1 b=0
 
 * wire capacitance estimate
+* The amplifier's own port nets carry no estimate, because its extracted layout holds their wiring.
 Cwire_inp inp vss 10f
 Cwire_inn inn vss 10f
-Cwire_amplifier_inp amplifier_inp vss 10f
-Cwire_amplifier_inn amplifier_inn vss 10f
 Cwire_outp outp vss 10f
 Cwire_outn outn vss 10f
-Cwire_cmc_out cmc_out vss 10f
-Cwire_cmc_in cmc_in vss 10f
 Cwire_vcm vcm vss 10f
 Cwire_ib ib vss 10f
 Cwire_vdd vdd vss 10f

@@ -1,27 +1,81 @@
 import numpy as np
 import pytest
 
-from measure import calibration, supply, waves
+from measure import calibration, waves
+
+VOTES = [3, 3, 1, 1, 1, 1]
 
 
-def search(codes, voltages, decisions):
-    codes = np.repeat(codes, 3)
-    return calibration.trials(codes, np.ones_like(codes), np.repeat(voltages, 3), np.repeat(decisions, 3))
+def search(codes, voltages, decisions, votes=VOTES):
+    codes = np.repeat(codes, votes)
+    return calibration.trials(codes, np.ones_like(codes), np.repeat(voltages, votes),
+                              np.repeat(decisions, votes), votes)
 
 
-def test_trials_take_the_majority():
-    codes = np.repeat([32, 48, 40, 36, 34, 35], 3)
-    decisions = np.array([1, 1, 0, 0, 0, 1, 1, 0, 1, 0, 1, 0, 0, 0, 0, 1, 1, 1])
-    trials = calibration.trials(codes, np.ones(18, int), np.linspace(0, 1, 18), decisions)
+def test_parameters_are_read_from_the_logic():
+    wait, votes = calibration.search_parameters()
+    assert wait >= 1
+    assert len(votes) == 6 and all(count % 2 == 1 for count in votes)
+
+
+def test_parameters_follow_the_hex_digits(tmp_path):
+    path = tmp_path / "control.sv"
+    path.write_text("parameter int WAIT_BITS = 3,\nparameter logic [23:0] VOTES = 24'h5311a1\n")
+    assert calibration.search_parameters(path) == (3, [5, 3, 1, 1, 10, 1])
+
+
+@pytest.mark.parametrize("text", ["", "parameter int WAIT_BITS = 2,\n", "parameter logic [23:0] VOTES = 24'h331111\n"])
+def test_unreadable_parameters_fail(tmp_path, text):
+    path = tmp_path / "control.sv"
+    path.write_text(text)
+    with pytest.raises(waves.MeasurementError):
+        calibration.search_parameters(path)
+
+
+@pytest.mark.parametrize("votes", [[3, 3, 1, 1, 1, 1], [1, 1, 1, 1, 3, 3]])
+def test_trials_take_each_steps_majority_in_either_order(votes):
+    codes = np.repeat([32, 48, 40, 36, 34, 35], votes)
+    decisions = np.zeros(sum(votes), int)
+    first = 0
+    for step, (count, high) in enumerate(zip(votes, [True, False, True, False, False, True])):
+        # one dissenting vote wherever a step has three
+        decisions[first:first + count] = int(high)
+        if count == 3:
+            decisions[first] = 1 - int(high)
+        first += count
+    voltages = np.linspace(0, 1, sum(votes))
+    trials = calibration.trials(codes, np.ones(sum(votes), int), voltages, decisions, votes)
     assert [trial.high for trial in trials] == [True, False, True, False, False, True]
-    assert trials[0].voltage == pytest.approx(np.mean(np.linspace(0, 1, 18)[:3]))
+    assert [trial.code for trial in trials] == [32, 48, 40, 36, 34, 35]
+    assert trials[0].voltage == pytest.approx(voltages[votes[0] - 1])
 
 
 def test_trials_refuse_a_code_change_within_a_step():
-    codes = np.repeat([32, 48, 40, 36, 34, 35], 3)
-    codes[4] = 49
+    codes = np.repeat([32, 48, 40, 36, 34, 35], VOTES)
+    codes[1] = 49
     with pytest.raises(waves.MeasurementError):
-        calibration.trials(codes, np.ones(18, int), np.zeros(18), np.zeros(18, int))
+        calibration.trials(codes, np.ones(10, int), np.zeros(10), np.zeros(10, int), VOTES)
+
+
+def test_trials_refuse_a_wrong_count_of_strobes():
+    with pytest.raises(waves.MeasurementError):
+        calibration.trials(np.full(9, 32), np.ones(9, int), np.zeros(9), np.zeros(9, int), VOTES)
+
+
+def test_a_search_that_follows_its_decisions_passes():
+    trials = search([32, 16, 24, 20, 22, 23], np.zeros(6), [1, 0, 1, 0, 0, 0])
+    calibration.check_search(trials, 23)
+
+
+@pytest.mark.parametrize("codes, final", [
+    ([32, 16, 24, 20, 22, 23], 22),
+    ([32, 48, 24, 20, 22, 23], 23),
+    ([32, 16, 24, 28, 30, 31], 31),
+])
+def test_a_garbled_search_fails(codes, final):
+    trials = search(codes, np.zeros(6), [1, 0, 1, 0, 0, 0])
+    with pytest.raises(waves.MeasurementError):
+        calibration.check_search(trials, final)
 
 
 def test_bracket_ends_are_the_nearest_codes_of_each_sign():
@@ -41,16 +95,33 @@ def test_distance_takes_the_farther_end_in_either_order():
     assert calibration.distance_to_bracket(0.0, (0.03, -0.01)) == pytest.approx(0.03)
 
 
-def test_integrated_signal_is_half_the_difference():
-    assert calibration.integrated_signal(0.25, -0.15) == pytest.approx(0.2)
+def test_integrated_signal_is_the_rise_over_the_quiet_bit():
+    assert calibration.integrated_signal(0.25, 0.05) == pytest.approx(0.2)
     with pytest.raises(waves.MeasurementError):
-        calibration.integrated_signal(-0.2, 0.2)
+        calibration.integrated_signal(-0.2, 0.01)
 
 
-def test_supply_shift_takes_the_worst_phase_in_either_order():
-    toned = [0.001, -0.004, 0.002, 0, 0, 0, 0, 0]
-    assert supply.decision_shift([0.0, 0.0], toned) == pytest.approx(0.004)
-    assert supply.decision_shift([0.0, 0.0], toned[::-1]) == pytest.approx(0.004)
-    assert supply.decision_shift([0.001, 0.003], toned) == pytest.approx(0.006)
+def test_tone_shift_finds_the_worst_phase():
+    phases = np.radians([0, 90, 180, 270])
+    toned = 0.01 + 0.002 + 0.005 * np.cos(phases - np.radians(30))
+    assert calibration.tone_shift(0.01, toned) == pytest.approx(0.007)
+    assert calibration.tone_shift(0.01, 0.01 - (toned - 0.01)) == pytest.approx(0.007)
+
+
+def test_tone_shift_in_either_order_of_unequal_values():
+    toned = [0.004, -0.001, 0.0, 0.001]
+    assert calibration.tone_shift(0.0, toned) == pytest.approx(calibration.tone_shift(0.0, toned[::-1]))
+    assert calibration.tone_shift(0.0, toned) == pytest.approx(0.001 + np.hypot(0.002, 0.001))
+
+
+def test_tone_shift_needs_four_phases():
     with pytest.raises(waves.MeasurementError):
-        supply.decision_shift([0.0], toned[:7])
+        calibration.tone_shift(0.0, [0.001, 0.002, 0.003])
+
+
+def test_moved_supply_is_required(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD_MOVED", raising=False)
+    with pytest.raises(waves.MeasurementError):
+        calibration.moved_supply()
+    monkeypatch.setenv("SIGNOFF_VDD_MOVED", "1.08")
+    assert calibration.moved_supply() == pytest.approx(1.08)

@@ -61,14 +61,27 @@ def test_garbled_arguments_fail(tmp_path, arguments):
         signal.main(arguments + ["--output", str(tmp_path / "x.pwl")])
 
 
-def test_supply_tone_steps_its_phase(tmp_path):
+@pytest.mark.parametrize("phases", [8, 4])
+def test_supply_tone_steps_its_phase(tmp_path, phases):
     path = tmp_path / "tone.pwl"
-    signal.main(["supply", "--start", "1e-6", "--output", str(path)])
+    signal.main(["supply", "--start", "1e-6", "--phases", str(phases), "--output", str(path)])
     data = np.loadtxt(path, comments="#")
     time, value = data[:, 0], data[:, 1]
-    for phase in range(8):
-        inside = (time >= 1e-6 + phase * signal.BIT_S) & (time < 1e-6 + (phase + 1) * signal.BIT_S)
+    for phase in range(phases):
+        bit_start = 1e-6 + phase * signal.BIT_S
+        inside = (time >= bit_start) & (time < bit_start + signal.BIT_S - signal.RESET_S)
         reference = np.exp(1j * 2 * np.pi * signal.OFFSET_HZ * (time[inside] - 1e-6))
         angle = np.angle(np.sum(value[inside] * np.conj(reference)), deg=True)
-        assert (angle - (45 * phase - 90) + 180) % 360 - 180 == pytest.approx(0, abs=1)
+        assert (angle - (360 / phases * phase - 90) + 180) % 360 - 180 == pytest.approx(0, abs=1)
     assert np.max(np.abs(value)) == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_supply_tone_jumps_only_in_the_reset_cycle(tmp_path):
+    path = tmp_path / "tone.pwl"
+    signal.main(["supply", "--start", "1e-6", "--phases", "4", "--output", str(path)])
+    data = np.loadtxt(path, comments="#")
+    time, value = data[:, 0], data[:, 1]
+    jumps = time[1:][np.abs(np.diff(value)) > 2e-3]
+    position = (jumps - 1e-6) % signal.BIT_S
+    assert jumps.size >= 4
+    assert np.all(position > signal.BIT_S - signal.RESET_S - 1e-12)
