@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note gives a failure met while building the first cut, its cause and its fix. Runs are named
-as in the datasheet.
+Each note gives a failure met while building the chain, its cause and its fix. Runs are named as
+in the datasheet.
 
 Front end
 ---------
@@ -97,6 +97,78 @@ vg replica at the wrong channel level
   its own rppd divider from vdd, whose Thevenin level plus the 2 uA replica current lands on the
   channel level at every corner.
 
+Trim unit current followed the supply
+  The first trim reference set a share of vdd as the overdrive of a long NMOS, so the unit current
+  went as vdd squared and a supply move after calibration scaled the trim. The reference now holds
+  the gate-source voltage of a small NMOS (MTH) across a 133 kohm rppd (RTR), the poly of RIN, by a
+  follower loop with its own start-up, and hands the current to the DAC through a PMOS copy with a
+  weak-inversion cascode and a cascoded NMOS sink. The unit current moves by 0.2 to 0.5% across
+  1.08 to 1.32 V at each corner.
+
+Weak-inversion NMOS copies followed their drains
+  A first cut split the follower's fingers between the loop and the DAC; the DAC current then moved
+  2.6 to 4% over the supply range, because a lv NMOS of L = 4 um still changes 8 to 12% for a
+  0.24 V drain move. The PMOS copy with a cascode and the cascoded sink replaced it.
+
+Start-up pull-up leaked into the trim loop
+  The loop's first start-up pull-up had its gate at vss, lifted trim_start to 0.35 V at high vdd
+  and leaked 2% into the loop. The pull-up is now a weak mirror from the core's vbp.
+
+Trim DAC units took 2.3 us to appear after power-up
+  The DAC's mirror gate carries about 460 um2 of PMOS gate and was pulled down by 200 nA. A kick
+  now senses the gate with 14 copies of a unit (MKS), compares them with two fingers of the
+  reference's own sink, and pulls up to 1.4 uA from the gate through a thick-oxide NMOS until the
+  units pass about 84% of their current. Thin-oxide kick devices leaked 55 nA at fast with their
+  gate at 3 mV, so the pair is thick-oxide and one sink finger holds the kick gate at vss once it
+  releases. A comparison current of another length moved the release point by 8 to 11% over the
+  corners, so the sense devices have the unit's geometry. With 20 nA of sense current the kick
+  released late and the units overshot to 130 to 200%; 14 sense units, a gain of 3 and 2 um
+  mirror fingers give 0.48 to 0.77 us after the ramp's end.
+
+Layout
+------
+
+Generators clamp silently
+  Magic's cap_cmim generator caps a side at 30 um and only prints a message, so a 52 um coupling
+  capacitor came out 30 um. The squarer's script raises the generator's limit and turns any
+  generator message on stderr into an error, and both scripts write their GDS only on their last
+  line, so a failed step leaves no layout for make to pass on.
+
+Resistors without their marker layers
+  Magic writes rhigh and rppd without EXTBlock (111/0), and rhigh without nSD (7/0), so LVS found no
+  resistors. The squarer's script adds both layers after writing the GDS, through KLayout's Python;
+  ota_tia's writes the blocks into a small cell that Magic reads back with gds readonly.
+
+Metal2 rules at the generators' edges
+  Where l is 0.42 um or more and the gates are tied, the generator's source and drain Metal2 ends
+  0.105 um from its gate bars (M2.b), and separate gate pads are under the 0.144 um2 minimum area
+  (M2.d). The ota_tia script shortens the source and drain vias and lengthens the pads.
+
+ib shorted to vdd
+  Two Metal3 shapes of ota_tia overlapped the supply bus of the current-source rows; LVS reported
+  the ports ib and vdd shorted, and the buses were moved apart.
+
+Unequal coupling to the squarer's outputs
+  In the first cut each output's riser ran beside its own side's input riser, giving 8.3 fF from
+  outp to xp against 4.2 fF to xn. The output risers moved to the centre and the buses of each row
+  were reordered, leaving every matched pair within 1 fF.
+
+Dummies counted as devices
+  signoff drops a dummy only when its gate, source and drain are on one net, so every dummy's gate
+  is tied to its diffusion.
+
+Extracted core three times slower
+  Magic extracts one device per finger, so ota_tia came out as 674 devices against 33 and one AC
+  run of the stability bench took 90 s against 16 s; the chain's transients would have tripled.
+  The netlist that the chain simulates (make extracted) joins the fingers of each device again
+  where model, width, length, gate, bulk and the pair of diffusion nets agree, drops dummies whose
+  terminals are all on one net, and keeps every extracted capacitor. A first version wrote each
+  device as ng fingers; PSP gives a device of ng fingers 12 to 19% less gate and drain capacitance
+  than the same fingers apart, and the TIA's common-mode margin at slow read 75.0 degrees against
+  65.9 from Magic's netlist. The joined device is now one finger with m copies and the fingers'
+  mean junction areas, which gives the same 65.9 degrees. The kit scales the threshold mismatch
+  with m, so a joined device draws the mismatch of the schematic's device.
+
 Simulation
 ----------
 
@@ -106,7 +178,9 @@ Silent logic in the cosimulation
 
 Asynchronous reset never applied
   Verilator applies an asynchronous reset only on an edge, so a reset input that starts low leaves
-  every register at zero. The benches drive rst_n high for 2 ns before pulling it low.
+  every register at zero. With the supply ramping from zero the input buffers cannot pass a short
+  high pulse, so the logic library is built with --x-initial-edge, which makes the first low
+  reset an edge as an event-driven simulator would.
 
 Time step during the 2.44 GHz signal
   A PWL source with 450,000 points took 6.5 minutes on a bare RC, because ngspice searches its
@@ -117,25 +191,34 @@ Time step during the 2.44 GHz signal
   reltol = 1e-3 was 25% off, and a chgtol of 1e-13 or more was 40% off.
 
 Time step too small at a comparator decision
-  Calibration and supply runs stopped now and then with "timestep too small" while the comparator
-  regenerated, a fraction of a nanosecond after a strobe: tt without mismatch at 3.96 us, tt sample
-  7 at 8.96 us and slow at 0.965 us in the first whole sign-off run, and fast sample 2 of the
-  calibration bench at 7.964 us in the second. All were in the calibration phase, which ran at
-  reltol = 1e-3 with trtol = 7, and there a single step of about 60 ps crossed the regeneration
-  before the step collapsed. Splitting the single threshold of the logic's input bridge into a band
-  from 0.3 to 0.7 vdd moved the failures without removing them, and a raised iteration limit
-  (itl4 = 100) changed nothing: the step was cut by eight from 59 ps until it fell below the
-  minimum, so Newton failed at every step length from that point. The calibration phase now runs
-  with the trtol of 1 that ngspice sets for XSPICE devices, and fast sample 2 runs through; there
-  its longest step within 0.6 ns of a strobe was 37 ps. trtol = 7 is kept for the 2.44 GHz phase,
-  where the longest such step was 45 ps. The whole sign-off run of commit 3a0e99a then ran all 40
-  runs through. The fix is not complete: in the supply bench on mismatch samples (make
-  supply-mismatch, outside CI), tt sample 7 stopped the same way at 11.4643 us, in the calibration
-  phase at trtol = 1. The cause inside the step is still open and listed in signoff/pending.
+  Calibration runs of the first chain stopped now and then with "timestep too small" a fraction of
+  a nanosecond after a strobe, at trtol = 7 and, more rarely, at trtol = 1 (supply tt sample 7 at
+  11.4643 us). The old failing decks ran through on today's netlist, so the case was reduced anew:
+  the power bench with a sine clock in place of the pulse source, at trtol = 7, stops at 125.17 ns
+  within 8 seconds, and a second variant stops at 2.225 us. Both stop after an accepted step of
+  1.6 ns that ends in the middle of a clock buffer's edge. The stop is not a Newton failure: no
+  trouble node is named, and the iteration count at the stop does not change with itl4 = 100. It
+  needs the cosimulated logic: with the control's outputs on fixed sources, with XSPICE gates in its
+  place, or with d_cosim declared reversible (irreversible = 0) the same deck runs through, and so
+  do small changes that move the trajectory (method = trap, gmin, rshunt). d_cosim's source shows
+  the one path by which it sets breakpoints in normal running: when the logic answers an input more
+  than its output delay (1 ns) before the end of the pending step, it cuts the step back to a
+  temporary breakpoint, and a breakpoint next to the last accepted point would leave a step below
+  the minimum. That path was read, not traced in a run. The benches now hold every analog step
+  under 0.9 ns, inside that delay, so d_cosim always takes its direct output path. Both stopping decks then run through, and the clocked phases are back at
+  trtol = 7 (tmax = 0.9 ns costs about 30% against trtol = 7 alone and saves about 25% against
+  trtol = 1). The breakpoint logic of ngspice itself was not traced, so the fix rests on the two
+  decks and on every run of the whole sign-off run ending.
 
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time
   points of the cosimulated benches. `set xtrtol=7` restores the default.
+
+Supply tone steps in the integration window
+  The supply tone file first changed phase at the bit boundaries, where its value jumps by up to
+  20 mV and the package rings for a few nanoseconds inside the next bit's integration. Each phase now
+  starts with the reset cycle before its bit, so every jump falls while the integrator is shorted
+  and every bit integrates one phase whole.
 
 Run time
 --------

@@ -148,10 +148,10 @@ C {lab_pin.sym} 4420 30 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 4380 0 0 0 {name=l95 lab=xref}
 C {lab_pin.sym} 4420 0 0 1 {name=l96 lab=vss}
 T {V_GS at 2 uA per square, 0.35 V at tt, spreads over the corners as RTR x CINT does} 4460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 200 0 0 {name=RTR w=0.5e-6 l=318e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4000 200 0 0 {name=RTR w=0.5e-6 l=265e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 170 0 1 {name=l97 lab=xref}
 C {lab_pin.sym} 4000 230 0 1 {name=l98 lab=vss}
-T {160 kohm, the same poly as RIN} 4040 190 0 0 0.2 0.2 {}
+T {133 kohm, the same poly as RIN; a step of about 9% of the signal keeps the offset spread inside the range} 4040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -300 0 0 {name=MS4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -330 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 4820 -270 0 1 {name=l100 lab=trim_start}
