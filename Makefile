@@ -4,8 +4,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/control.so
-CASES := tests/cases/rf_seed1_018500ns_010111001.pwl tests/cases/rf_seed1_021600ns_1.pwl \
-	tests/cases/supply_tone_019600ns_4.pwl
+CASES := tests/cases/rf_seed1_011500ns_010111001.pwl tests/cases/rf_seed1_014600ns_1.pwl \
+	tests/cases/supply_tone_012600ns_4.pwl
 CONFIG := signoff/macorel.toml
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.merged.spice,$(wildcard layout/*.tcl))

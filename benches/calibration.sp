@@ -4,20 +4,20 @@ Macorel offset calibration from a supply ramp, supply tone, one bit of signal an
 .include ../spice/macorel.spice
 
 * supply through the package to the on-die decoupling
-* 1 us ramp from zero, the tone in four phases from 19.6 us, the move to vdd_moved from 22.1 to 23.1 us
-vsupply supply supply_tone pwl(0 0 1u {vdd} 22.1u {vdd} 23.1u {vdd_moved})
+* 1 us ramp from zero, the tone in four phases from 12.6 us, the move to vdd_moved from 15.1 to 16.1 us
+vsupply supply supply_tone pwl(0 0 1u {vdd} 15.1u {vdd} 16.1u {vdd_moved})
 asupply_tone [%v(supply_tone)] supply_tone_file
-.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_019600ns_4.pwl" amploffset=[0] amplscale=[1])
+.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_012600ns_4.pwl" amploffset=[0] amplscale=[1])
 rpackage_vdd supply vdd_package 0.5
 lpackage_vdd vdd_package vdd_die 1n
 rpackage_vss 0 vss_package 0.5
 lpackage_vss vss_package vss_die 1n
 
-* antenna port, 2 x 50 ohm, silent but for a 1 from 21.6 us
+* antenna port, 2 x 50 ohm, silent but for a 1 from 14.6 us
 arf_p [%v(source_p)] rf_positive
 arf_n [%v(source_n)] rf_negative
-.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_021600ns_1.pwl" amploffset=[0] amplscale=[0.5])
-.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_021600ns_1.pwl" amploffset=[0] amplscale=[-0.5])
+.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_014600ns_1.pwl" amploffset=[0] amplscale=[0.5])
+.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_014600ns_1.pwl" amploffset=[0] amplscale=[-0.5])
 rsource_p source_p rfp 50
 rsource_n source_n rfn 50
 
@@ -38,7 +38,7 @@ ccal_done cal_done 0 50f
 .save v(vdd_die) v(vss_die) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 23.62u 0 0.9n
+.tran 5n 16.62u 0 0.9n
 
 .control
 * ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
@@ -46,13 +46,13 @@ ccal_done cal_done 0 50f
 * from cutting a step back, which stopped runs with a time step too small.
 set xtrtol=7
 option reltol=1e-3
-stop when time > 21.55u
+stop when time > 14.55u
 run
 delete all
 
 * the 2.44 GHz bit needs reltol = 1e-4
 option reltol=1e-4
-stop when time > 22.08u
+stop when time > 15.08u
 resume
 delete all
 

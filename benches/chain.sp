@@ -10,11 +10,11 @@ lpackage_vdd vdd_package vdd_die 1n
 rpackage_vss 0 vss_package 0.5
 lpackage_vss vss_package vss_die 1n
 
-* antenna port, 2 x 50 ohm, silent until a misframed 0 at 18.5 us
+* antenna port, 2 x 50 ohm, silent until a misframed 0 at 11.5 us
 arf_p [%v(source_p)] rf_positive
 arf_n [%v(source_n)] rf_negative
-.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_018500ns_010111001.pwl" amploffset=[0] amplscale=[0.5])
-.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_018500ns_010111001.pwl" amploffset=[0] amplscale=[-0.5])
+.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_011500ns_010111001.pwl" amploffset=[0] amplscale=[0.5])
+.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_011500ns_010111001.pwl" amploffset=[0] amplscale=[-0.5])
 rsource_p source_p rfp 50
 rsource_n source_n rfn 50
 
@@ -26,8 +26,8 @@ xclock clk clock_source board 0 sg13g2_buf_2
 * reset is released in cycle 8 of the frame, so the free-running framing starts on an odd cycle
 vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 212.5n 0 212.6n {vdd})
 xreset rst_n reset_source board 0 sg13g2_buf_2
-* the link's flip-flop launches sync on the edge two cycles before the boundary at 19 us
-vsync_request sync_request 0 pwl(0 0 18.9375u 0 18.9376u {vdd} 18.9625u {vdd} 18.9626u 0)
+* the link's flip-flop launches sync on the edge two cycles before the boundary at 12 us
+vsync_request sync_request 0 pwl(0 0 11.9375u 0 11.9376u {vdd} 11.9625u {vdd} 11.9626u 0)
 vsync_reset sync_reset 0 {vdd}
 xsync sync sync_b clk sync_request sync_reset board 0 sg13g2_dfrbp_1
 
@@ -39,7 +39,7 @@ ccal_done cal_done 0 50f
 
 .save v(vdd_die) v(vss_die) v(sync) v(bit_out) v(bit_valid) v(cal_done) v(xdut.cmp_clk) v(xdut.int_rst)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 23.02u 0 0.9n
+.tran 5n 16.02u 0 0.9n
 
 .control
 * ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
@@ -47,7 +47,7 @@ ccal_done cal_done 0 50f
 * from cutting a step back, which stopped runs with a time step too small.
 set xtrtol=7
 option reltol=1e-3
-stop when time > 18.45u
+stop when time > 11.45u
 run
 delete all
 

@@ -39,8 +39,8 @@ class Corner:
     untrimmed_pct: float
     residual_pct: float
     sigma_mv: float
-    chopped_sigma_mv: float
     correlation: float
+    held_sigma_mv: float
 
     @property
     def step_pct(self):
@@ -66,16 +66,16 @@ class Corner:
         return (LIMIT_PCT - self.residual_pct) * self.signal_mv / 100
 
 
-# Signal and step: nominal calibration runs at tt, slow and fast on the extracted core (run 17:2x of
-# the session that drew the core, listed in the design notes). Untrimmed offset: the worst of 8
-# mismatch samples of run 3a0e99a in mV, over the new signal. Worst noiseless residual: the static
-# error of run 3a0e99a's worst sample (0.34, 0.15 and 0.38 of a step) over half a step of the new step.
-# Noise: noise bench, sigma_cal_total_mv and, for the chopped model, sigma_cal_chopped_total_mv with
-# vote_correlation_cal_chopped.
+# Signal and step: nominal calibration runs on the extracted core at commit f6067b1. Untrimmed
+# offset: the worst of 8 mismatch samples of run 3a0e99a in mV, over the new signal. Worst
+# noiseless residual: half a step plus the static error of run 3a0e99a's worst samples, 0.13 of that
+# run's step at every corner. Noise: noise bench, the chopped estimate with the comparator and the
+# correlation of adjacent votes, which the search sees because the mixer runs during calibration;
+# beside it the estimate with the mixer held, which counts the front end's flicker unchopped.
 CORNERS = (
-    Corner("tt", 148.1, 11.17, 126.0, 6.30, 5.487, 4.742, 0.099),
-    Corner("slow", 138.6, 11.20, 108.0, 5.25, 4.277, 3.822, 0.093),
-    Corner("fast", 143.9, 11.72, 136.0, 7.20, 7.048, 5.754, 0.103),
+    Corner("tt", 147.9, 14.09, 126.0, 6.00, 4.742, 0.099, 5.487),
+    Corner("slow", 137.6, 13.90, 109.0, 6.38, 3.822, 0.093, 4.277),
+    Corner("fast", 144.2, 14.55, 136.0, 6.37, 5.754, 0.103, 7.048),
 )
 
 
@@ -136,10 +136,11 @@ def wrong_majority(count, wrong):
     return stats.binom.sf(count // 2, count, wrong)
 
 
-def failure_rate(corner, votes, trials=TRIALS, sigma_mv=None, correlation=0.0, seed=SEED):
+def failure_rate(corner, votes, trials=TRIALS, sigma_mv=None, correlation=None, seed=SEED):
     """Monte Carlo failure rate with the worse sign of the static error, its counting uncertainty
     and the rate of failures that end at code 0 or 63."""
     sigma = (corner.sigma_mv if sigma_mv is None else sigma_mv) / corner.step_mv
+    correlation = corner.correlation if correlation is None else correlation
     worst = None
     for sign in (1, -1):
         rng = np.random.default_rng([seed, sign + 1])
@@ -280,11 +281,10 @@ def main(argv=None):
     describe(corners, present, [failure_rate(corner, present, arguments.trials) for corner in corners],
              "in rtl/control.sv")
 
-    chopped = [failure_rate(corner, votes, arguments.trials, corner.chopped_sigma_mv, corner.correlation)
-               for corner in corners]
-    print("votes: the recommended pattern with the chopped noise estimate and its vote correlation: "
+    held = [failure_rate(corner, votes, arguments.trials, corner.held_sigma_mv, 0.0) for corner in corners]
+    print("votes: the recommended pattern with the noise of the mixer held, independent votes: "
           + ", ".join(f"{corner.name} {rate:.3g} +- {uncertainty:.2g}"
-                      for corner, (rate, uncertainty, _) in zip(corners, chopped)))
+                      for corner, (rate, uncertainty, _) in zip(corners, held)))
 
     figures = {"recommended_total": sum(votes)}
     for corner, (rate, uncertainty, at_end) in zip(corners, results):

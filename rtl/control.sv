@@ -1,7 +1,7 @@
 module control #(
     parameter int WAIT_BITS = 2,
     // votes of each search step, four bits a step, the step that decides trim[0] lowest
-    parameter logic [23:0] VOTES = 24'h537577
+    parameter logic [23:0] VOTES = 24'h333335
 ) (
     input  logic       clk,
     input  logic       rst_n,

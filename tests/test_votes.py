@@ -6,7 +6,7 @@ from scipy import stats
 
 from measure import votes
 
-CORNER = votes.Corner("test", 170.0, 13.5, 100.0, 6.0, 5.0, 4.5, 0.1)
+CORNER = votes.Corner("test", 170.0, 13.5, 100.0, 6.0, 5.0, 0.1, 5.5)
 
 
 class Recorder:
