@@ -84,7 +84,7 @@ votes:
 
 # each block's shortest benches at the crossings of the ranges, outside CI; the datasheet records them
 crossings: all
-	signoff run crossings/macorel.toml
+	signoff run crossings/crossings.toml
 
 # the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib), and
 # the drawn cells from their GDS through KLayout's Python

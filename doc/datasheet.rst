@@ -30,11 +30,11 @@ Blocks
      - Source
      - Main sizes
    * - squarer
-     - xschem/squarer.sch
+     - xschem/squarer.sch, layout/squarer.tcl
      - four 14/0.13 um devices (ng = 4), R_on about 1 kohm at V_GT 50 mV; 4 pF coupling, 1 pF gate
        capacitors, 100 kohm gate resistors; 80/0.13 um input short for calibration
    * - ota_tia
-     - xschem/ota_tia.sch
+     - xschem/ota_tia.sch, layout/ota_tia.tcl
      - 800/0.3 um input pair in weak inversion, about 0.89 mA in all
    * - tia
      - spice/tia.spice
@@ -53,11 +53,12 @@ Blocks
      - PMOS-input StrongARM, 2/0.26 um pair, NAND SR latch behind kit inverters
    * - trim_dac
      - xschem/trim_dac.sch
-     - 63 unit PMOS of 1/4 um plus a half unit, unit current iref / 50 (about 4 nA at tt)
+     - 63 unit PMOS of 1/4 um plus a half unit, unit current iref / 50 (about 3.8 nA at tt)
    * - bias
      - xschem/bias.sch
      - constant-gm core of 10 uA at tt with start-up; dividers for vcm1 and vcm2; vg replica;
-       fixed-overdrive trim reference
+       trim reference from a threshold voltage over 133 kohm of rppd, with a start-up kick on the
+       trim DAC's mirror gate
    * - control
      - rtl/control.sv
      - reset synchroniser, bit timing, SAR search, output registers
@@ -66,8 +67,11 @@ Blocks
      - the chain, the logic's kit-cell buffers and 100 pF of on-die MIM decoupling
 
 Every net of the SPICE levels carries an estimated 10 fF of wiring to vss; a net that runs through
-two levels carries it once in each. The kit's sg13_lv subcircuits compute each device's junction
-areas and perimeters from w and ng when a netlist gives none, as the schematics do.
+two levels carries it once in each. The squarer and ota_tia are drawn, and the chain runs on their
+extracted layouts (capacitance only). The squarer's outputs and ota_tia's inputs and common-mode
+ports carry no estimate, because the layouts hold their wiring. The kit's sg13_lv subcircuits
+compute each device's junction areas and perimeters from w and ng when a netlist gives none, as the
+schematics do.
 
 Ports
 -----
@@ -145,12 +149,40 @@ starts on the next rising edge. A link controller therefore launches sync from a
 rising edge two cycles before the boundary. Without sync the framing runs from the synchronised
 reset release. A transmitted 1 gives a positive 20 MHz product in cycle 0.
 
-Calibration. rst_n must stay low until the supply ramp has ended. After the synchronised release
-the logic holds the input short (cal) on and waits 4 bit periods for the bias to settle, then runs
-six SAR steps from the offset-binary code 100000 with the half-unit source on. Each step integrates
-the shorted input for 3 bit periods and keeps or clears its bit by majority. The half unit is then
-switched off, which moves the code by half a step, and cal falls and cal_done rises at the next bit
-boundary, 22 bit periods and a few clk cycles after the release.
+Calibration. rst_n must stay low until the supply ramp has ended; it may rise at the ramp's end.
+After the synchronised release the logic holds the input short (cal) on and waits 2 bit periods for
+the bias and the trim DAC's unit current to settle, then runs six SAR steps from the offset-binary
+code 100000 with the half-unit source on. Each step integrates the shorted input once for each of
+its votes and keeps or clears its bit by majority. The vote counts are the parameter VOTES of the
+logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step decides
+     - trim[5]
+     - trim[4]
+     - trim[3]
+     - trim[2]
+     - trim[1]
+     - trim[0]
+   * - Votes
+     - 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 5
+
+They are set from the decision noise for a calibration failure rate under 1e-4 (design notes,
+calibration noise and vote counts). The half unit is then switched off, which moves the code by
+half a step, and cal falls and cal_done rises at the next bit boundary, 22 bit periods and a few
+clk cycles after the release. The search assumes a quiet antenna or a shorted input.
+
+Supply after calibration. The trim unit current is a threshold voltage over an rppd resistor and
+moves by under 0.5% across the whole supply range, so the supply may drift anywhere within 1.08 to
+1.32 V after calibration; the residual after a move to the far end of the range is a row of the
+results.
 
 Results
 -------

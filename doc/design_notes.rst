@@ -169,6 +169,66 @@ Extracted core three times slower
   mean junction areas, which gives the same 65.9 degrees. The kit scales the threshold mismatch
   with m, so a joined device draws the mismatch of the schematic's device.
 
+Calibration noise and vote counts
+---------------------------------
+
+The transient benches are noiseless, so the search's decision noise comes from the noise bench, a
+.noise run of the chain as the search sees it: squarer shorted, mixer held in one phase,
+integrator integrating, trim DAC at 100000 with the half unit on, comparator idle. Three figures
+are read from its output density. The first weights it by 4 sin^2(pi f T) with T = 450 ns, a
+free-running ideal integrator. The integrator leaks with a time constant of 1.1 to 2.7 us and
+starts each window from reset, so the second weights by |1 - x exp(-j 2 pi f T)|^2 with
+x = exp(-T/tau). The mixer runs during calibration and chops the front end's flicker to 20 MHz,
+so the third replaces the front end's density by its fold through the square wave. The comparator
+is estimated from its integration phase as 4kT / ((gm/ID) C V) with gm/ID = 5.8 /V, C = 3.0 fF and
+V = 0.48 V, read from a transient at tt, and added in quadrature; its latch and the reset switches
+are not included. Shorting the squarer changes none of the figures, because its bridge is
+balanced at zero signal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise at the strobe, rms
+     - tt
+     - slow
+     - fast
+   * - 4 sin^2 window, mixer held, with the comparator
+     - 5.49 mV
+     - 4.28 mV
+     - 7.05 mV
+   * - reset window, front end chopped, with the comparator (design case)
+     - 4.74 mV
+     - 3.82 mV
+     - 5.75 mV
+   * - comparator estimate alone
+     - 1.41 mV
+     - 1.29 mV
+     - 1.54 mV
+
+The figures come from signoff sim of the noise bench at commit a604707, with squarer and ota_tia
+extracted. The back end's flicker correlates adjacent votes by about 0.1.
+
+make votes runs the logic's search as a Monte Carlo, 2e6 calibrations for each sign of a static
+decision error, with seeded offsets and noise, and counts the calibrations that end above 15% of
+the signal. Its inputs are the nominal calibration runs on the extracted core at commit f6067b1
+(signal 147.9, 137.6 and 144.2 mV, step 14.09, 13.90 and 14.55 mV at tt, slow and fast), an offset
+spread sized from the worst of 8 mismatch samples of run 3a0e99a, and a static error of 0.13 step,
+the worst sample's excess over half a step in that run. The margins to the limit are 13.3, 11.9
+and 12.4 mV, 2.8, 3.1 and 2.2 noise sigma.
+
+The first chain's 11 votes (24'h331111) failed 3.2e-4 of calibrations at tt and 6.7e-3 at fast in
+the first computation, with the held-mixer noise and the first step.
+The trim step of the new reference was first 11.2 mV at tt, which left the offset spread at 9.6
+steps rms and made offsets beyond the code range alone fail about 1e-3; the reference's resistor was
+shortened by a sixth, which brought the step to 14.1 mV and the spread to 7.6 steps. A second
+choice, made with a static error taken against the new step instead of the step of the run that
+measured it, asked for 34 votes. The logic now takes VOTES = 24'h333335, three votes for each step
+but five for the last, 20 in all: 1.3e-5, 5e-7 and 7.1e-5 of calibrations fail at tt, slow and fast
+(counting uncertainty 0.3e-5, 0.5e-6 and 0.6e-5), of which 1.3e-5 and 1.9e-5 at tt and fast end
+at the range's end. With the held-mixer noise and independent votes the same pattern fails
+2.9e-4 at fast, so that figure, which counts the front end's flicker unchopped, would ask for more
+votes. Calibration takes 22.1 bit periods from the reset release.
+
 Simulation
 ----------
 
