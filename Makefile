@@ -40,6 +40,7 @@ extracted: $(EXTRACTED)
 # Magic extracts one device per finger, which triples the transistor count of the chain; the
 # netlist that the chain simulates joins the fingers of each device again
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice layout/merge_fingers.py
+	@mkdir -p $(dir $@)
 	signoff extract signoff/$*.toml $* > $(BUILD)/extracted/$*.log 2>&1 || { cat $(BUILD)/extracted/$*.log; exit 1; }
 	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
