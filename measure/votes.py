@@ -1,14 +1,13 @@
 import argparse
 import dataclasses
 import math
-import pathlib
-import re
 import sys
 
 import numpy as np
 from scipy import special, stats
 
-CONTROL = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "control.sv"
+from measure import calibration, waves
+
 STEPS = 6
 START_CODE = 0b100000
 LIMIT_PCT = 15.0
@@ -77,15 +76,6 @@ CORNERS = (
     Corner("slow", 137.6, 13.90, 109.0, 6.38, 3.822, 0.093, 4.277),
     Corner("fast", 144.2, 14.55, 136.0, 6.37, 5.754, 0.103, 7.048),
 )
-
-
-def logic_votes(path=CONTROL):
-    """The logic's VOTES default as counts from the first step, trim[5], to the last."""
-    text = pathlib.Path(path).read_text()
-    match = re.search(r"parameter\s+logic\s*\[23:0\]\s*VOTES\s*=\s*24'h([0-9a-fA-F]{6})\b", text)
-    if not match:
-        raise ValueError(f"{path} has no VOTES default that can be read")
-    return tuple(int(digit, 16) for digit in match[1])
 
 
 def hex_pattern(votes):
@@ -277,7 +267,7 @@ def main(argv=None):
 
     votes, results = choose(corners, arguments.trials)
     describe(corners, votes, results, "recommended")
-    present = logic_votes()
+    present = tuple(calibration.search_parameters()[1])
     describe(corners, present, [failure_rate(corner, present, arguments.trials) for corner in corners],
              "in rtl/control.sv")
 
@@ -299,6 +289,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ValueError as error:
+    except (ValueError, waves.MeasurementError) as error:
         print(f"votes: {error}", file=sys.stderr)
         sys.exit(1)

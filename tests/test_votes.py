@@ -95,12 +95,5 @@ def test_wrong_majority_of_three():
     assert votes.wrong_majority(1, 0.1) == pytest.approx(0.1)
 
 
-def test_the_pattern_is_read_from_the_logic(tmp_path):
-    assert len(votes.logic_votes()) == votes.STEPS
-    path = tmp_path / "control.sv"
-    path.write_text("    parameter logic [23:0] VOTES = 24'h5311a1\n")
-    assert votes.logic_votes(path) == (5, 3, 1, 1, 10, 1)
+def test_the_pattern_prints_as_the_logic_writes_it():
     assert votes.hex_pattern((5, 3, 1, 1, 10, 1)) == "24'h5311a1"
-    path.write_text("    parameter int VOTES = 3\n")
-    with pytest.raises(ValueError):
-        votes.logic_votes(path)
