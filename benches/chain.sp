@@ -39,12 +39,10 @@ ccal_done cal_done 0 50f
 
 .save v(vdd_die) v(vss_die) v(sync) v(bit_out) v(bit_valid) v(cal_done) v(xdut.cmp_clk) v(xdut.int_rst)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 16.02u 0 0.9n
+.tran 5n 16.02u
 
 .control
-* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
-* points. The step limit of 0.9 ns, under the logic's 1 ns output delay, keeps the cosimulation
-* from cutting a step back, which stopped runs with a time step too small.
+* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time points
 set xtrtol=7
 option reltol=1e-3
 stop when time > 11.45u

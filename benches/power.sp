@@ -29,12 +29,10 @@ cbit_valid bit_valid 0 50f
 ccal_done cal_done 0 50f
 
 .save i(vsupply)
-.tran 5n 2.52u 0 0.9n
+.tran 5n 2.52u
 
 .control
-* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
-* points. The step limit of 0.9 ns, under the logic's 1 ns output delay, keeps the cosimulation
-* from cutting a step back, which stopped runs with a time step too small.
+* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time points
 set xtrtol=7
 option reltol=1e-3
 run

@@ -253,22 +253,25 @@ Time step during the 2.44 GHz signal
 Time step too small at a comparator decision
   Calibration runs of the first chain stopped now and then with "timestep too small" a fraction of
   a nanosecond after a strobe, at trtol = 7 and, more rarely, at trtol = 1 (supply tt sample 7 at
-  11.4643 us). The old failing decks ran through on today's netlist, so the case was reduced anew:
-  the power bench with a sine clock in place of the pulse source, at trtol = 7, stops at 125.17 ns
-  within 8 seconds, and a second variant stops at 2.225 us. Both stop after an accepted step of
-  1.6 ns that ends in the middle of a clock buffer's edge. The stop is not a Newton failure: no
-  trouble node is named, and the iteration count at the stop does not change with itl4 = 100. It
-  needs the cosimulated logic: with the control's outputs on fixed sources, with XSPICE gates in its
-  place, or with d_cosim declared reversible (irreversible = 0) the same deck runs through, and so
-  do small changes that move the trajectory (method = trap, gmin, rshunt). d_cosim's source shows
-  the one path by which it sets breakpoints in normal running: when the logic answers an input more
-  than its output delay (1 ns) before the end of the pending step, it cuts the step back to a
-  temporary breakpoint, and a breakpoint next to the last accepted point would leave a step below
-  the minimum. That path was read, not traced in a run. The benches now hold every analog step
-  under 0.9 ns, inside that delay, so d_cosim always takes its direct output path. Both stopping decks then run through, and the clocked phases are back at
-  trtol = 7 (tmax = 0.9 ns costs about 30% against trtol = 7 alone and saves about 25% against
-  trtol = 1). The breakpoint logic of ngspice itself was not traced, so the fix rests on the two
-  decks and on every run of the whole sign-off run ending.
+  11.4643 us). The old failing decks ran through on today's netlist, so the case was reduced anew.
+  The power bench with a sine clock in place of the pulse source, at trtol = 7, stops at 125.17 ns
+  within 8 seconds, and a variant stops at 2.225 us. The stop is not a Newton failure on a node: no
+  trouble node is named ("cause unrecorded"), and the stop does not move with itl4 = 100 or 200.
+  It needs the cosimulated logic: with the control's outputs on fixed sources, with XSPICE gates in
+  its place, or with d_cosim declared reversible the deck runs through, and so do small changes
+  that move the trajectory (method = trap, gmin, rshunt), so those runs told nothing. A first fix
+  held every analog step under 0.9 ns, inside the logic's 1 ns output delay, on the reading that
+  d_cosim's step cut-back was at fault; both decks then ran through, but the next whole sign-off
+  run stopped in calibration fast sample 4 at 5.56407 us, 1.5 ns after a strobe, with the latch
+  nodes half regenerated after accepted steps of about 60 ps. That stop repeats in 5 minutes from
+  the run's own deck and is the third reduced case. XSPICE limits how far the analog inputs of
+  its code models, here the logic's input bridges, may move in one Newton iteration (convstep,
+  convabsstep). With both limits lifted to 10 all three decks run through, with no step limit and
+  at trtol = 7, while itl4 = 200 alone leaves the stop where it was. The bridges only compare their
+  inputs with thresholds, and every node is still held to reltol and abstol, so the lifted limit
+  costs no accuracy. The chain's configuration sets convstep = 10 and convabsstep = 10 for every
+  bench, and the step limit was taken out again. How the limit keeps Newton from converging at
+  every step length was not traced inside ngspice.
 
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time

@@ -147,17 +147,18 @@ Review of the first chain
    * - T1
      - serious
      - The sign-off run took 8.1 CPU hours, so a 2-core machine would pass CI's 120 minutes.
-     - A shorter calibration, the supply bench merged into the calibration bench, one bit of
-       2.44 GHz signal per calibration run, and the clocked phases back at trtol 7 once the
-       time-step stop was understood; computed and measured run-time tables.
+     - The supply bench merged into the calibration bench, one bit of 2.44 GHz signal per
+       calibration run, and the clocked phases back at trtol 7 once the time-step stop was fixed;
+       computed and measured run-time tables. The calibration stays at 22 bit periods rather than
+       the 12 aimed at, because the decision noise asks for 20 votes.
      - run-time tables in the design notes; .ci/run prints the wall time and the CPU sum
    * - T2
      - serious
      - ngspice stopped with a time step too small a fraction of a nanosecond after a strobe, so a
        run failed its rows with no change to the circuit.
-     - Reduced to a 2.5 us deck that stops within 8 seconds. The stop needs the cosimulated logic
-       declared irreversible and is a step cut, not a Newton failure; every analog step is now held
-       under the logic's 1 ns output delay, and both stopping decks run through.
+     - Reduced to three decks that stop within seconds to minutes. The stop needs the cosimulated
+       logic and names no trouble node; lifting XSPICE's step limit on the bridges' analog inputs
+       (convstep, convabsstep) lets all three run through, and the chain's configuration sets it.
      - design notes (time step too small); the whole sign-off run, every run of which must end
    * - T3
      - serious

@@ -38,36 +38,42 @@ def search_parameters(path=CONTROL):
     return int(wait[1]), [int(digit, 16) for digit in votes[1]]
 
 
-def trials(codes, halves, voltages, decisions, votes):
-    """Group the search's strobes into its steps, each with its own count of votes."""
+def trials(codes, halves, voltages, decisions, votes, final_code):
+    """Group the search's strobes into its steps and read each step's decision from the logic.
+
+    A step's decision is the one the logic registered, read from the code that follows it, because
+    near the trip point the comparator may resolve after the logic has sampled it. The codes must
+    follow a search from 100000, and a step whose votes all read alike at the comparator must have
+    been decided that way.
+    """
     if len(codes) != sum(votes):
         raise waves.MeasurementError(f"the search has {len(codes)} strobes, not {sum(votes)}")
-    result, first = [], 0
+    groups, first = [], 0
     for step, count in enumerate(votes):
         part = slice(first, first + count)
         first += count
         if len(set(codes[part])) != 1 or len(set(halves[part])) != 1:
             raise waves.MeasurementError(f"step {step} changes its code between votes")
-        # in a noiseless run the votes of a step agree, so the last, most settled one stands for them
-        result.append(Trial(int(codes[part][-1]), int(halves[part][-1]), float(voltages[part][-1]),
-                            int(np.sum(decisions[part])) * 2 > count))
-    return result
+        # in a noiseless run the votes of a step hold one voltage, so the last, most settled one stands for them
+        groups.append((int(codes[part][-1]), int(halves[part][-1]), float(voltages[part][-1]),
+                       set(int(decision) for decision in decisions[part])))
 
-
-def check_search(search, final_code):
-    """Refuse a search whose codes do not follow its own majority decisions."""
-    code = START_CODE
-    for step, trial in enumerate(search):
+    result, code = [], START_CODE
+    following = [group[0] for group in groups[1:]] + [int(final_code)]
+    for step, ((tried, half, voltage, read), after) in enumerate(zip(groups, following)):
         bit = len(TRIM_BITS) - 1 - step
-        if trial.code != code or trial.half != 1:
-            raise waves.MeasurementError(f"step {step} tries code {trial.code:06b} half {trial.half}, "
+        if tried != code or half != 1:
+            raise waves.MeasurementError(f"step {step} tries code {tried:06b} half {half}, "
                                          f"the decisions before it give {code:06b} half 1")
-        if trial.high:
-            code &= ~(1 << bit)
-        if bit > 0:
-            code |= 1 << (bit - 1)
-    if final_code != code:
-        raise waves.MeasurementError(f"the search ends at {final_code:06b}, its decisions give {code:06b}")
+        high = not after >> bit & 1
+        code = (code & ~(1 << bit) if high else code) | (1 << bit - 1 if bit > 0 else 0)
+        if after != code:
+            raise waves.MeasurementError(f"step {step} is followed by {after:06b}, no decision gives that")
+        if len(read) == 1 and read != {int(high)}:
+            raise waves.MeasurementError(f"step {step} read {'high' if read == {1} else 'low'} at every vote, "
+                                         f"the logic decided otherwise")
+        result.append(Trial(tried, half, voltage, high))
+    return result
 
 
 def bracket(search):
@@ -141,8 +147,7 @@ def main():
         raise waves.MeasurementError(f"only {after.size} bits after calibration")
     search_strobes = before[wait_bits:]
     search = trials(codes[search_strobes], halves[search_strobes], held[search_strobes],
-                    decided[search_strobes], votes)
-    check_search(search, int(codes[after[VERIFY]]))
+                    decided[search_strobes], votes, codes[after[VERIFY]])
     ends = bracket(search)
 
     moved_vdd = float(np.interp(strobes[after[MOVED]], time, vdd_die))

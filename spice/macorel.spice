@@ -80,7 +80,6 @@ acontrol_out [cal_done_d bit_valid_d bit_out_d half_d trim5_d trim4_d trim3_d tr
 * in front of it cross in well under 100 ps.
 .model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-* The benches keep every analog step under this output delay, so the cosimulation never cuts a step back.
 .model control d_cosim simulation="$ROOT/build/cosim/control.so" delay=1n
 
 * logic output buffers

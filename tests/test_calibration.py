@@ -6,10 +6,10 @@ from measure import calibration, waves
 VOTES = [3, 3, 1, 1, 1, 1]
 
 
-def search(codes, voltages, decisions, votes=VOTES):
+def search(codes, voltages, decisions, final, votes=VOTES):
     codes = np.repeat(codes, votes)
     return calibration.trials(codes, np.ones_like(codes), np.repeat(voltages, votes),
-                              np.repeat(decisions, votes), votes)
+                              np.repeat(decisions, votes), votes, final)
 
 
 def test_parameters_are_read_from_the_logic():
@@ -33,59 +33,76 @@ def test_unreadable_parameters_fail(tmp_path, text):
 
 
 @pytest.mark.parametrize("votes", [[3, 3, 1, 1, 1, 1], [1, 1, 1, 1, 3, 3]])
-def test_trials_take_each_steps_majority_in_either_order(votes):
-    codes = np.repeat([32, 48, 40, 36, 34, 35], votes)
+def test_each_step_takes_the_logics_decision_in_either_order(votes):
+    codes = np.repeat([32, 16, 24, 20, 22, 23], votes)
+    highs = [True, False, True, False, False, True]
     decisions = np.zeros(sum(votes), int)
     first = 0
-    for step, (count, high) in enumerate(zip(votes, [True, False, True, False, False, True])):
+    for count, high in zip(votes, highs):
         # one dissenting vote wherever a step has three
         decisions[first:first + count] = int(high)
         if count == 3:
             decisions[first] = 1 - int(high)
         first += count
     voltages = np.linspace(0, 1, sum(votes))
-    trials = calibration.trials(codes, np.ones(sum(votes), int), voltages, decisions, votes)
-    assert [trial.high for trial in trials] == [True, False, True, False, False, True]
-    assert [trial.code for trial in trials] == [32, 48, 40, 36, 34, 35]
+    trials = calibration.trials(codes, np.ones(sum(votes), int), voltages, decisions, votes, 22)
+    assert [trial.high for trial in trials] == highs
+    assert [trial.code for trial in trials] == [32, 16, 24, 20, 22, 23]
     assert trials[0].voltage == pytest.approx(voltages[votes[0] - 1])
+
+
+def test_a_late_comparator_at_the_trip_point_leaves_the_logics_decision():
+    # the third step's votes read 1, 0, 1 once resolved; the logic sampled 0, 1, 0 and kept the bit
+    votes = [1, 1, 3, 1, 1, 1]
+    codes = np.repeat([32, 16, 24, 28, 30, 31], votes)
+    decisions = np.repeat([1, 0, 0, 0, 0, 0], votes)
+    decisions[2:5] = [1, 0, 1]
+    trials = calibration.trials(codes, np.ones(8, int), np.zeros(8), decisions, votes, 31)
+    assert [trial.high for trial in trials] == [True, False, False, False, False, False]
 
 
 def test_trials_refuse_a_code_change_within_a_step():
     codes = np.repeat([32, 48, 40, 36, 34, 35], VOTES)
     codes[1] = 49
     with pytest.raises(waves.MeasurementError):
-        calibration.trials(codes, np.ones(10, int), np.zeros(10), np.zeros(10, int), VOTES)
+        calibration.trials(codes, np.ones(10, int), np.zeros(10), np.zeros(10, int), VOTES, 34)
 
 
 def test_trials_refuse_a_wrong_count_of_strobes():
     with pytest.raises(waves.MeasurementError):
-        calibration.trials(np.full(9, 32), np.ones(9, int), np.zeros(9), np.zeros(9, int), VOTES)
+        calibration.trials(np.full(9, 32), np.ones(9, int), np.zeros(9), np.zeros(9, int), VOTES, 32)
 
 
 def test_a_search_that_follows_its_decisions_passes():
-    trials = search([32, 16, 24, 20, 22, 23], np.zeros(6), [1, 0, 1, 0, 0, 0])
-    calibration.check_search(trials, 23)
+    trials = search([32, 16, 24, 20, 22, 23], np.zeros(6), [1, 0, 1, 0, 0, 0], 23)
+    assert [trial.high for trial in trials] == [True, False, True, False, False, False]
 
 
 @pytest.mark.parametrize("codes, final", [
-    ([32, 16, 24, 20, 22, 23], 22),
+    ([32, 16, 24, 20, 22, 23], 21),
     ([32, 48, 24, 20, 22, 23], 23),
-    ([32, 16, 24, 28, 30, 31], 31),
+    ([32, 16, 24, 28, 30, 31], 30),
+    ([33, 16, 24, 20, 22, 23], 23),
 ])
 def test_a_garbled_search_fails(codes, final):
-    trials = search(codes, np.zeros(6), [1, 0, 1, 0, 0, 0])
     with pytest.raises(waves.MeasurementError):
-        calibration.check_search(trials, final)
+        search(codes, np.zeros(6), [1, 0, 1, 0, 0, 0], final)
+
+
+def test_unanimous_votes_against_the_logics_decision_fail():
+    with pytest.raises(waves.MeasurementError):
+        search([32, 16, 24, 20, 22, 23], np.zeros(6), [0, 0, 1, 0, 0, 0], 23)
 
 
 def test_bracket_ends_are_the_nearest_codes_of_each_sign():
-    trials = search([32, 16, 24, 20, 22, 23], [0.05, -0.1, -0.02, -0.06, -0.04, -0.03], [1, 0, 1, 0, 0, 0])
+    trials = search([32, 16, 24, 20, 22, 23], [0.05, -0.1, -0.02, -0.06, -0.04, -0.03], [1, 0, 1, 0, 0, 0], 23)
     assert calibration.bracket(trials) == (-0.03, -0.02)
 
 
 @pytest.mark.parametrize("decisions", [[0] * 6, [1] * 6])
 def test_search_with_one_sign_only_fails(decisions):
-    trials = search([32, 48, 56, 60, 62, 63], np.zeros(6), decisions)
+    codes = [32, 48, 56, 60, 62, 63] if decisions[0] == 0 else [32, 16, 8, 4, 2, 1]
+    trials = search(codes, np.zeros(6), decisions, 63 if decisions[0] == 0 else 0)
     with pytest.raises(waves.MeasurementError):
         calibration.bracket(trials)
 
