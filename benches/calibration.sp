@@ -38,10 +38,12 @@ ccal_done cal_done 0 50f
 .save v(vdd_die) v(vss_die) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 16.62u
+.tran 5n 16.62u 0 0.9n
 
 .control
-* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time points
+* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
+* points. The step limit of 0.9 ns, under the logic's 1 ns output delay, goes with the chain's
+* convstep and convabsstep: each alone let some runs stop with a time step too small.
 set xtrtol=7
 option reltol=1e-3
 stop when time > 14.55u

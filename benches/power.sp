@@ -29,10 +29,12 @@ cbit_valid bit_valid 0 50f
 ccal_done cal_done 0 50f
 
 .save i(vsupply)
-.tran 5n 2.52u
+.tran 5n 2.52u 0 0.9n
 
 .control
-* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time points
+* ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
+* points. The step limit of 0.9 ns, under the logic's 1 ns output delay, goes with the chain's
+* convstep and convabsstep: each alone let some runs stop with a time step too small.
 set xtrtol=7
 option reltol=1e-3
 run

@@ -253,25 +253,33 @@ Time step during the 2.44 GHz signal
 Time step too small at a comparator decision
   Calibration runs of the first chain stopped now and then with "timestep too small" a fraction of
   a nanosecond after a strobe, at trtol = 7 and, more rarely, at trtol = 1 (supply tt sample 7 at
-  11.4643 us). The old failing decks ran through on today's netlist, so the case was reduced anew.
-  The power bench with a sine clock in place of the pulse source, at trtol = 7, stops at 125.17 ns
-  within 8 seconds, and a variant stops at 2.225 us. The stop is not a Newton failure on a node: no
-  trouble node is named ("cause unrecorded"), and the stop does not move with itl4 = 100 or 200.
-  It needs the cosimulated logic: with the control's outputs on fixed sources, with XSPICE gates in
-  its place, or with d_cosim declared reversible the deck runs through, and so do small changes
-  that move the trajectory (method = trap, gmin, rshunt), so those runs told nothing. A first fix
-  held every analog step under 0.9 ns, inside the logic's 1 ns output delay, on the reading that
-  d_cosim's step cut-back was at fault; both decks then ran through, but the next whole sign-off
-  run stopped in calibration fast sample 4 at 5.56407 us, 1.5 ns after a strobe, with the latch
-  nodes half regenerated after accepted steps of about 60 ps. That stop repeats in 5 minutes from
-  the run's own deck and is the third reduced case. XSPICE limits how far the analog inputs of
-  its code models, here the logic's input bridges, may move in one Newton iteration (convstep,
-  convabsstep). With both limits lifted to 10 all three decks run through, with no step limit and
-  at trtol = 7, while itl4 = 200 alone leaves the stop where it was. The bridges only compare their
-  inputs with thresholds, and every node is still held to reltol and abstol, so the lifted limit
-  costs no accuracy. The chain's configuration sets convstep = 10 and convabsstep = 10 for every
-  bench, and the step limit was taken out again. How the limit keeps Newton from converging at
-  every step length was not traced inside ngspice.
+  11.4643 us). The old failing decks ran through on today's netlist, so the cases were reduced anew,
+  each to the deck of one run that stops within seconds to minutes:
+
+  - the power bench with a sine clock in place of the pulse source, at 125.17 ns, and a variant at
+    2.225 us, both at a clock edge;
+  - calibration fast sample 4 of a whole sign-off run at 5.56407 us, 1.5 ns after a strobe, with the
+    latch nodes half regenerated after accepted steps of about 60 ps;
+  - calibration tt sample 1 of the next whole run at 7.56451 us, 2 ns after a strobe.
+
+  No stop is a Newton failure on a node: none names a trouble node ("cause unrecorded"), the step
+  ends at the same minimum each time, and itl4 = 100 or 200 leaves the stop where it was. Every stop
+  needs the cosimulated logic: with the control's outputs on fixed sources, with XSPICE gates in its
+  place, or with d_cosim declared reversible the first deck runs through. Any change that moves the
+  trajectory (method = trap, gmin, rshunt, another trtol) moves or removes a stop, so single passes
+  prove little; each fix was kept only if every stopping deck then ran through at trtol = 7.
+
+  Two limits each cleared some of the decks. Holding every analog step under 0.9 ns, inside the
+  logic's 1 ns output delay, keeps d_cosim on its direct output path; its source shows that it
+  otherwise cuts a pending step back to a temporary breakpoint. Lifting XSPICE's step limit on the
+  analog inputs of its code models, here the logic's input bridges (convstep = convabsstep = 10),
+  lets Newton move those inputs freely; the bridges only compare them with thresholds, and every
+  node is still held to reltol and abstol. The step limit alone cleared the clock-edge decks, but a
+  whole sign-off run then stopped in fast sample 4. The lifted input limit alone cleared all three
+  earlier decks, but the next whole run stopped in tt samples 1 and 2. With both, all the decks run
+  through, and the benches now use both. The step limit costs about 30% of the clocked phases'
+  time. How either limit lets the step collapse was not traced inside ngspice, so the fix rests on
+  the reduced decks and on every run of a whole sign-off run ending.
 
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time
