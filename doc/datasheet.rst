@@ -17,8 +17,8 @@ the product circulates through the TIA with no capacitor in its loop. The square
 from a replica of its device fed by the constant-gm current, and its on-resistance therefore
 follows the poly resistors. Both OTAs are PMOS-input folded cascodes with continuous-time CMFB and
 cascode gates from replica stacks inside each cell. The bias cell distributes 10 uA references,
-vcm1 = vdd / 4 (TIA output level), vcm2 = vdd / 3 (integrator output level), vg and the trim
-reference.
+vcm1 = vdd / 4 (TIA output level), vcm2 from a copy of the core's diode (integrator output level,
+0.43 to 0.48 V over the corners and the supply range), vg and the trim reference.
 
 Blocks
 ------
@@ -56,7 +56,7 @@ Blocks
      - 63 unit PMOS of 1/4 um plus a half unit, unit current iref / 50 (about 3.8 nA at tt)
    * - bias
      - xschem/bias.sch
-     - constant-gm core of 10 uA at tt with start-up; dividers for vcm1 and vcm2; vg replica;
+     - constant-gm core of 10 uA at tt with start-up; divider for vcm1; diode copy for vcm2; vg replica;
        trim reference from a threshold voltage over 133 kohm of rppd, with a start-up kick on the
        trim DAC's mirror gate
    * - control

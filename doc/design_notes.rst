@@ -125,6 +125,20 @@ Trim DAC units took 2.3 us to appear after power-up
   released late and the units overshot to 130 to 200%; 14 sense units, a gain of 3 and 2 um
   mirror fingers give 0.48 to 0.77 us after the ramp's end.
 
+Integrator output level followed the supply
+  vcm2 came from the vdd divider at a third of vdd and moved 80 mV across the supply range. When
+  the supply moved from 1.32 to 1.08 V after calibration at fast, the held offset of fast sample 4
+  fell by about 14 mV, a tenth of the signal, and the residual after the move read 15.14% in the
+  sign-off run of d7ff1ba. Runs of that sample at a fixed code, with the supply moved after 3.6 us
+  and one reference at a time held on an ideal source, put the shift on vcm2: with vcm2 held it was
+  under 2 mV, with vcm1 held it stayed at 14 mV. vcm2 now comes from a copy of the core current
+  through 5 kohm of rppd into a copy of the core's diode M1, and moves 15 to 19 mV over the supply
+  range. The diode alone gave 0.38 V at fast, and the nominal fast calibration run's integrated
+  signal fell from 144 to 113 mV, as ota_int's outputs swing down towards its NMOS stack. The
+  resistor's drop grows with the core current at hot and lifts vcm2 to 0.43 to 0.45 V at fast,
+  0.44 to 0.46 V at tt and 0.47 to 0.48 V at slow; single calibration runs at fast then read
+  143.6 mV nominal and 6.26% after the move for sample 4.
+
 Layout
 ------
 

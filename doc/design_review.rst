@@ -146,7 +146,7 @@ Review of the first chain
      - Covered by
    * - T1
      - serious
-     - The sign-off run took 8.1 CPU hours, so a 2-core machine would pass CI's 120 minutes.
+     - The sign-off run took 8.1 CPU hours, so a 2-core machine would run past CI's 120 minutes.
      - The supply bench merged into the calibration bench, one bit of 2.44 GHz signal per
        calibration run, and the clocked phases back at trtol 7 once the time-step stop was fixed;
        computed and measured run-time tables. The calibration stays at 22 bit periods rather than
@@ -166,7 +166,9 @@ Review of the first chain
        trim and moved the residual by a fifth of the untrimmed offset.
      - The unit current is a threshold voltage over an rppd resistor, the material of RIN, with
        feedback; it moves by under 0.5% across 1.08 to 1.32 V. Every calibration run moves the
-       supply to the corner's far end and reads the residual there.
+       supply to the corner's far end and reads the residual there. That row then found the
+       integrator's output level, a third of vdd, moving the offset at fast; vcm2 now copies the
+       bias core's diode voltage.
      - row residual_after_supply_move, 8 samples at tt, slow and fast
    * - T4
      - serious

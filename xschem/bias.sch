@@ -64,27 +64,39 @@ C {lab_pin.sym} 1320 30 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l31 lab=start}
 C {lab_pin.sym} 1320 0 0 1 {name=l32 lab=vss}
 T {pulls vbp down from a dead core} 1360 -10 0 0 0.2 0.2 {}
-T {common-mode references, a vdd divider so the OTA levels keep their share of the supply} 1700 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1720 -300 0 0 {name=RA w=0.5e-6 l=147e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {common-mode references, vcm1 from a vdd divider and vcm2 from a copy of the core's diode} 1700 -500 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1720 -300 0 0 {name=RA w=0.5e-6 l=165.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1720 -330 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1720 -270 0 1 {name=l34 lab=vcm2}
-T {400 kohm, vcm2 at vdd / 3} 1760 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1720 -100 0 0 {name=RB w=0.5e-6 l=18.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 -130 0 1 {name=l35 lab=vcm2}
-C {lab_pin.sym} 1720 -70 0 1 {name=l36 lab=vcm1}
-T {50 kohm} 1760 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1720 100 0 0 {name=RC w=0.5e-6 l=55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1720 70 0 1 {name=l37 lab=vcm1}
-C {lab_pin.sym} 1720 130 0 1 {name=l38 lab=vss}
-T {150 kohm, vcm1 at vdd / 4} 1760 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 70 0 1 {name=l39 lab=vcm1}
-C {lab_pin.sym} 2020 130 0 1 {name=l40 lab=vss}
-T {filters vcm1} 2060 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 -100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2020 -130 0 1 {name=l41 lab=vcm2}
-C {lab_pin.sym} 2020 -70 0 1 {name=l42 lab=vss}
-T {filters vcm2} 2060 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -270 0 1 {name=l34 lab=vcm1}
+T {450 kohm} 1760 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1720 -100 0 0 {name=RC w=0.5e-6 l=55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 -130 0 1 {name=l37 lab=vcm1}
+C {lab_pin.sym} 1720 -70 0 1 {name=l38 lab=vss}
+T {150 kohm, vcm1 at vdd / 4} 1760 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2020 -100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 -130 0 1 {name=l39 lab=vcm1}
+C {lab_pin.sym} 2020 -70 0 1 {name=l40 lab=vss}
+T {filters vcm1} 2060 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MCP l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1720 130 0 1 {name=l36 lab=vcm2}
+C {lab_pin.sym} 1680 100 0 0 {name=l200 lab=vbp}
+C {lab_pin.sym} 1720 100 0 1 {name=l201 lab=vdd}
+T {copy of M3, the core current} 1760 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1720 300 0 0 {name=RCM w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1720 270 0 1 {name=l202 lab=vcm2}
+C {lab_pin.sym} 1720 330 0 1 {name=l203 lab=cm_diode}
+T {5 kohm, lifts vcm2 more at hot, where the core current is larger} 1760 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 500 0 0 {name=MCD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 470 0 1 {name=l204 lab=cm_diode}
+C {lab_pin.sym} 1720 530 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1680 500 0 0 {name=l206 lab=cm_diode}
+C {lab_pin.sym} 1720 500 0 1 {name=l207 lab=vss}
+T {matches M1} 1760 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2020 300 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l41 lab=vcm2}
+C {lab_pin.sym} 2020 330 0 1 {name=l42 lab=vss}
+T {filters vcm2} 2060 290 0 0 0.2 0.2 {}
 T {squarer gate bias from a replica on its own source node} 2500 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MP3 l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -330 0 1 {name=l43 lab=vdd}
