@@ -50,15 +50,21 @@ stop when time > 14.55u
 run
 delete all
 
-* the 2.44 GHz bit needs reltol = 1e-4
-option reltol=1e-4
-stop when time > 15.08u
-resume
-delete all
+* A resume after a stopped transient starts it again from zero while the cosimulated logic keeps
+* the time it had reached, so a run that stopped goes no further and its measurement fails.
+if time[length(time) - 1] > 14.5e-6
+  * the 2.44 GHz bit needs reltol = 1e-4
+  option reltol=1e-4
+  stop when time > 15.08u
+  resume
+  delete all
+end
 
-* back to the clocked setting once the signal bit has been strobed
-option reltol=1e-3
-resume
+if time[length(time) - 1] > 15.0e-6
+  * back to the clocked setting once the signal bit has been strobed
+  option reltol=1e-3
+  resume
+end
 let vdd_die = v(vdd_die) - v(vss_die)
 let rst_n = v(rst_n)
 let cal_done = v(cal_done)

@@ -51,9 +51,13 @@ stop when time > 11.45u
 run
 delete all
 
-* the 2.44 GHz signal needs reltol = 1e-4
-option reltol=1e-4
-resume
+* A resume after a stopped transient starts it again from zero while the cosimulated logic keeps
+* the time it had reached, so a run that stopped goes no further and its measurement fails.
+if time[length(time) - 1] > 11.4e-6
+  * the 2.44 GHz signal needs reltol = 1e-4
+  option reltol=1e-4
+  resume
+end
 let vdd_die = v(vdd_die) - v(vss_die)
 let sync = v(sync)
 let bit_out = v(bit_out)

@@ -73,6 +73,36 @@ ports carry no estimate, because the layouts hold their wiring. The kit's sg13_l
 compute each device's junction areas and perimeters from w and ng when a netlist gives none, as the
 schematics do.
 
+Layout
+------
+
+The squarer and ota_tia are drawn by Magic scripts in layout/, which `make layouts` runs. Both
+pass the kit's DRC deck with no error and match their schematics in LVS; density and antenna rules
+are not run. The figures come from the sign-off run of dd2d3e2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring capacitance
+     - Extracted devices, then joined for simulation
+   * - squarer
+     - 122.4 x 81.6 um
+     - 9987.8 um2
+     - 195 fF in 60 capacitors
+     - 42, joined into 13 (the 11 of the schematic and 2 dummies tied to the outputs)
+   * - ota_tia
+     - 83.95 x 87.36 um
+     - 7333.9 um2
+     - 1566 fF in 198 capacitors
+     - 674, joined into 33 (33 in the schematic)
+
+.. image:: plots/layout_squarer.png
+
+.. image:: plots/layout_ota_tia.png
+
 Ports
 -----
 

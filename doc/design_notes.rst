@@ -256,6 +256,13 @@ Asynchronous reset never applied
   high pulse, so the logic library is built with --x-initial-edge, which makes the first low
   reset an edge as an event-driven simulator would.
 
+Search decisions read late
+  In tt sample 6 of the sign-off run of acea2f0 the comparator sat near its trip point for about
+  13 ns and resolved after the logic had registered the vote, so the measurement, which read the
+  comparator 20 ns after the strobe, found a search that no decision explains. The measurement now
+  reads each step's decision from the code the logic sets after it, and refuses a step whose votes
+  all read alike at the comparator but which the logic decided the other way.
+
 Time step during the 2.44 GHz signal
   A PWL source with 450,000 points took 6.5 minutes on a bare RC, because ngspice searches its
   points linearly; the XSPICE filesource reads the same file in a second. Breakpoints every 10 ps
@@ -294,6 +301,18 @@ Time step too small at a comparator decision
   through, and the benches now use both. The step limit costs about 30% of the clocked phases'
   time. How either limit lets the step collapse was not traced inside ngspice, so the fix rests on
   the reduced decks and on every run of a whole sign-off run ending.
+
+  With both limits the sign-off run of d7ff1ba still stopped once, in the nominal fast calibration
+  at 15.5647 us, while the supply moved, and its deck stops at the same time on this machine. The
+  last step, 1.125e-21 s, is an eighth of delmin (1e-11 of the step limit), so the step was cut by
+  eight after each failed Newton solve down to delmin. A second transient started in the same
+  ngspice session after the stop kept the cosimulated logic in the state it had reached, and its
+  search began from code 000000, so a bench cannot retry on its own.
+
+  A resume after a stop does the same: it starts the transient again from zero while the logic
+  keeps its time, and a run that stopped in its first phase went on for up to two more whole
+  transients. The calibration and chain benches now resume only when the phase before reached its
+  end, so a stopped run ends at once and its measurement fails.
 
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time

@@ -156,10 +156,13 @@ Review of the first chain
      - serious
      - ngspice stopped with a time step too small a fraction of a nanosecond after a strobe, so a
        run failed its rows with no change to the circuit.
-     - Reduced to three decks that stop within seconds to minutes. The stop needs the cosimulated
-       logic and names no trouble node; lifting XSPICE's step limit on the bridges' analog inputs
-       (convstep, convabsstep) lets all three run through, and the chain's configuration sets it.
-     - design notes (time step too small); the whole sign-off run, every run of which must end
+     - Reduced to decks that stop within seconds to minutes. The stop needs the cosimulated logic
+       and names no trouble node. The clocked benches hold every step under the logic's 1 ns output
+       delay and lift XSPICE's step limit on the bridges' analog inputs (convstep, convabsstep);
+       with both, every reduced deck runs through, but whole sign-off runs still stop about once
+       each, a nanosecond or two after a strobe near the comparator's trip point. Still open.
+     - design notes (time step too small); signoff/pending (timestep-collapse and the rows whose
+       runs stopped)
    * - T3
      - serious
      - The trim unit current went as vdd squared, so a supply move after calibration scaled the
