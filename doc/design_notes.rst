@@ -314,6 +314,13 @@ Time step too small at a comparator decision
   transients. The calibration and chain benches now resume only when the phase before reached its
   end, so a stopped run ends at once and its measurement fails.
 
+Start-up ramp stopped at slow
+  After vcm2 moved to the diode copy, the start-up bench's 100 us ramp stopped at slow with a time
+  step too small at 44.6 us, near 0.48 V of supply, naming vdd_package, in the sign-off run of
+  dd2d3e2. The deck stopped at the same point in 25 s on its own, and ran through with the old
+  bias, without vcm2's resistor or without its capacitor. With steps held under 20 ns the ramp runs
+  through at all three corners, and the figures read from the 1 us ramp are unchanged.
+
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time
   points of the cosimulated benches. `set xtrtol=7` restores the default.
