@@ -210,16 +210,21 @@ half a step, and cal falls and cal_done rises at the next bit boundary, 22 bit p
 clk cycles after the release. The search assumes a quiet antenna or a shorted input.
 
 Supply after calibration. The trim unit current is a threshold voltage over an rppd resistor and
-moves by under 0.5% across the whole supply range, so the supply may drift anywhere within 1.08 to
-1.32 V after calibration; the residual after a move to the far end of the range is a row of the
-results.
+moves by under 0.5% across the whole supply range, and the integrator's output level moves by 15 to
+19 mV, so the supply may drift anywhere within 1.08 to 1.32 V after calibration; the residual after
+a move to the far end of the range is a row of the results.
 
 Results
 -------
 
-Every figure here is from the sign-off run of commit 3a0e99a (`.ci/run` on a clean clone), on
-the schematics with transistors and no layout. The datasheet's figures are drawn by `make plots`
-from that run's folders.
+Every figure here is from the sign-off run of commit dd2d3e2 (`.ci/run` on a clean clone), with
+transistors throughout: the squarer and ota_tia from their extracted layouts, every other cell from
+its schematic. signoff labels these rows "schematic" because most cells of the benches are not
+drawn. Five of the 24 mismatch calibration runs stopped in ngspice a few nanoseconds after a strobe
+(tt sample 6, slow samples 3, 6 and 7, fast sample 5), so the sample rows count the samples that
+ran, given in brackets, and stay open in signoff/pending. The start-up bench stopped at slow in
+its 100 us ramp; figures marked (*) come from the same deck rerun alone with steps under 20 ns,
+which the bench now uses.
 
 .. list-table::
    :header-rows: 1
@@ -236,79 +241,97 @@ from that run's folders.
      - 0
    * - integrated signal of a bit, chain bench
      - 
-     - 172.5 mV
-     - 159.9 mV
-     - 163.3 mV
+     - 161.2 mV
+     - 150.0 mV
+     - 151.9 mV
    * - integrator reset leftover, chain bench
      - 
-     - 0.004 mV
-     - 0.014 mV
+     - 0.005 mV
+     - 0.054 mV
      - 0.003 mV
-   * - residual offset after trim, worst of 8 mismatch samples
+   * - residual offset after trim, worst of the mismatch samples that ran
      - 15%
-     - 6.54%
-     - 5.36%
-     - 7.80%
+     - 7.23% (7)
+     - 6.51% (5)
+     - 6.75% (7)
    * - residual offset after trim, matched devices
      - 
-     - 5.01%
-     - 4.24%
-     - 6.29%
-   * - offset before trim, largest of 8 mismatch samples (stretch row)
+     - 5.00%
+     - 5.20%
+     - 5.37%
+   * - residual after the supply moved to the far end of its range, worst of the samples that ran (own row)
+     - 15%
+     - 6.66%
+     - 7.46%
+     - 7.99%
+   * - offset before trim, largest of the samples that ran (stretch row)
      - none
-     - 108%
-     - 94.0%
-     - 120%
-   * - reset release to cal_done
-     - 64 bit periods
-     - 22.13
-     - 22.13
-     - 22.13
-   * - decision shift by a 20 mV, 20 MHz supply tone, worst of 8 phases, matched devices
+     - 122%
+     - 57.3%
+     - 116%
+   * - integrated signal of the calibration bench's bit, matched devices
+     - 
+     - 146.2 mV
+     - 138.3 mV
+     - 143.6 mV
+   * - reset release to cal_done, bit periods
+     - 64
+     - 22.14
+     - 22.14
+     - 22.14
+   * - decision shift by a 20 mV, 20 MHz supply tone, worst phase, worst of the samples that ran
      - 20%
-     - 0.13%
-     - 0.13%
-     - 0.15%
+     - 11.63%
+     - 8.58%
+     - 8.99%
+   * - the same, matched devices
+     - 
+     - 1.04%
+     - 1.01%
+     - 1.07%
    * - TIA differential phase margin
      - 55 deg
-     - 95.9
-     - 98.1
-     - 107.8
+     - 92.8
+     - 94.8
+     - 106.0
    * - TIA common-mode phase margin
      - 55 deg
-     - 76.5
-     - 71.1
-     - 76.6
+     - 73.8
+     - 66.6
+     - 74.2
    * - integrator differential phase margin, worse state
      - 55 deg
-     - 67.6
-     - 67.5
-     - 68.6
+     - 67.8
+     - 68.0
+     - 68.4
    * - integrator common-mode phase margin, worse state
      - 55 deg
-     - 85.4
-     - 92.8
-     - 82.2
-   * - settling after a 1 us supply ramp
-     - 10 us (1.5 us own row)
-     - 0.19 us
-     - 0.33 us
-     - 0.06 us
+     - 83.8
+     - 93.0
+     - 80.1
+   * - settling after a 1 us supply ramp, bias, one trim unit and both OTA levels
+     - 10 us (1.0 us own row)
+     - 0.49 us
+     - 0.42 us (*)
+     - 0.60 us
+   * - trim unit current after the ramp
+     - 
+     - 3.79 nA
+     - 4.00 nA (*)
+     - 3.64 nA
    * - vcm1 and vg after the ramp
      - 
      - 0.299 V, 0.767 V
-     - 0.269 V, 0.800 V
+     - 0.270 V, 0.800 V (*)
      - 0.329 V, 0.734 V
    * - supply current at 1.2 V, 27 C
      - 2 mA
-     - 1.11 mA
+     - 1.12 mA
      - 
      - 
 
-The supply bench on mismatch samples (`make supply-mismatch`, outside CI) has run at tt: seven of
-eight samples read 0.55 to 4.82%, and sample 7 stopped with a simulator time-step failure. Slow and
-fast are not run yet. The chain model, the logic bench and the flow rows are not built, and
-signoff/pending lists them with every other open item.
+The chain model, the logic bench and the flow rows are not built, and signoff/pending lists them
+with every other open item. The plots are drawn by `make plots` from that run's folders.
 
 .. image:: plots/chain_tt.png
 

@@ -334,28 +334,76 @@ Supply tone steps in the integration window
 Run time
 --------
 
-The figures below are from the sign-off run of commit 3a0e99a, `.ci/run` on a clean clone with 8
-cores. Each run's time is the time from its deck's start to its last log line, with the other runs
-sharing the cores.
+The figures below are from the sign-off run of commit dd2d3e2, `.ci/run` on a clean clone with 8
+cores. A run's time runs from its deck's start to its last log line while the other runs share the
+cores; each run is one ngspice thread, so its time is close to its CPU time.
+
+The computed table takes two rates, one for the clocked phases (reltol 1e-3, trtol 7, steps under
+0.9 ns) and one for the 2.44 GHz phases (reltol 1e-4), solved from the median calibration run and
+the mean chain run of that sign-off run: 53 s and 374 s of CPU per simulated microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Clocked us each
+     - 2.44 GHz us each
+     - CPU hours
+   * - calibration
+     - 27
+     - 16.09
+     - 0.53
+     - 7.9
+   * - chain
+     - 3
+     - 11.45
+     - 4.57
+     - 1.9
+   * - power
+     - 1
+     - 2.52
+     - 
+     - 0.04
+   * - start-up, stability, the analog cells and the faults
+     - 24
+     - 
+     - 
+     - 0.3
+   * - all
+     - 55
+     - 
+     - 
+     - 10.2
+
+The calibration runs alone need about twice the budget of 4 CPU hours. With every gate kept (3
+corners, 8 samples, the 2.44 GHz bit at reltol 1e-4 and the supply move in each calibration run)
+the budget is out of reach at these rates, and signoff/pending keeps the row ci-time-two-cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Time
-   * - chain at tt
-     - 1596 s (26.6 minutes)
-   * - calibration at tt without mismatch
-     - 724 s (12.1 minutes)
-   * - calibration at tt, sample 1
-     - 890 s (14.8 minutes)
-   * - supply at tt
-     - 834 s (13.9 minutes)
-   * - all 40 runs
-     - 8.1 CPU hours
+     - Measured time
+   * - chain at tt, slow and fast
+     - 2407, 2320 and 2288 s
+   * - calibration, 22 runs that ended
+     - 955 to 1258 s, median 1076 s
+   * - calibration, 5 runs that stopped (design notes, time step too small)
+     - 371 to 666 s up to the stop
+   * - power at tt
+     - 134 s
+   * - start-up, 3 runs
+     - 37 to 40 s
+   * - stability of the chain, the squarer and ota_tia, 9 runs
+     - 23 to 171 s
+   * - fault runs, 6 stability runs
+     - 23 to 155 s
+   * - sum of the runs
+     - 35237 s (9.8 CPU hours)
    * - whole CI, as .ci/run prints it
-     - 4181 s (69.7 minutes)
+     - 5853 s wall (97.6 minutes), CPU sum 37966 s (10.5 CPU hours)
 
-The whole run passes 30 minutes on 8 cores, so it is over the budget the plan set. Every row stays
-in CI. Most of the time goes to the 24 calibration runs, and about half of each cosimulated run to
-the calibration phase, which the trtol of 1 made about 1.7 times slower.
+In that run the benches still resumed after a stop, which restarted the transient, and the
+restarted transients of the five stopped runs were ended once the stop appeared in their logs,
+about 65 CPU minutes after their stops; the CPU sum includes them. The benches now end at a stop.

@@ -18,37 +18,39 @@ control logic nulls the chain's offset through a 6-bit current trim DAC.
 
 ## Results
 
-Every figure below is from a transistor-level run of the schematics (no layout is drawn yet) in
-ngspice, through `signoff`, and names its run. The full table with every corner is in
-doc/datasheet.rst; the rows still open are in signoff/pending.
+Every figure below is from the sign-off run of commit dd2d3e2 (`.ci/run` on a clean clone, 8
+cores), in ngspice through `signoff`, with transistors throughout: the squarer and ota_tia from
+their extracted layouts, every other cell from its schematic. signoff labels the chain's rows
+"schematic" because most of its cells are not drawn. Sample rows give the worst of the samples that
+ran; five of the 24 calibration runs stopped in the simulator, and those rows stay in
+signoff/pending. The full table is in doc/datasheet.rst.
 
-All figures come from the sign-off run of commit 3a0e99a (`.ci/run` on a clean clone), on the
-schematics with transistors, and are marked "run 3a0e99a, schematic".
-
-| Row | Limit | tt | slow | fast | Status | Run |
-|---|---|---|---|---|---|---|
-| decisions_typical, wrong bits of 10111001 | 0 | 0 | | | met | run 3a0e99a, schematic |
-| decisions, wrong bits of 10111001 | 0 | 0 | 0 | 0 | met | run 3a0e99a, schematic |
-| residual_offset, worst of 8 samples | 15% | 6.54% | 5.36% | 7.80% | met | run 3a0e99a, schematic |
-| untrimmed_offset, worst of 8 samples (stretch) | none | 108% | 94.0% | 120% | reported | run 3a0e99a, schematic |
-| calibration_time | 64 bits | 22.13 | 22.13 | 22.13 | met | run 3a0e99a, schematic |
-| supply_tone, matched devices | 20% | 0.13% | 0.13% | 0.15% | met | run 3a0e99a, schematic |
-| tia_pm_differential | 55 deg | 95.9 | 98.1 | 107.8 | met | run 3a0e99a, schematic |
-| tia_pm_common_mode | 55 deg | 76.5 | 71.1 | 76.6 | met | run 3a0e99a, schematic |
-| int_pm_differential | 55 deg | 67.6 | 67.5 | 68.6 | met | run 3a0e99a, schematic |
-| int_pm_common_mode | 55 deg | 85.4 | 92.8 | 82.2 | met | run 3a0e99a, schematic |
-| startup | 10 us | 0.19 | 0.33 | 0.06 | met | run 3a0e99a, schematic |
-| supply_current | 2 mA | 1.11 | | | met | run 3a0e99a, schematic |
-| startup_before_search (own row) | 1.5 us | 0.19 | 0.33 | 0.06 | met | run 3a0e99a, schematic |
-| model_agreement, ber_5mv, logic and flow rows | | | | | not built, pending | |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| decisions_typical, wrong bits of 10111001 | 0 | 0 | | | met |
+| decisions, wrong bits of 10111001 | 0 | 0 | 0 | 0 | met |
+| residual_offset, worst of the samples that ran | 15% | 7.23% | 6.51% | 6.75% | open: 5 runs stopped |
+| residual_after_supply_move (own row), worst of the samples that ran | 15% | 6.66% | 7.46% | 7.99% | open: 5 runs stopped |
+| untrimmed_offset, largest of the samples that ran (stretch) | none | 122% | 57.3% | 116% | reported |
+| calibration_time, bit periods | 64 | 22.14 | 22.14 | 22.14 | met |
+| supply_tone, worst of the samples that ran | 20% | 11.63% | 8.58% | 8.99% | open: 5 runs stopped |
+| tia_pm_differential, deg | 55 | 92.8 | 94.8 | 106.0 | met |
+| tia_pm_common_mode, deg | 55 | 73.8 | 66.6 | 74.2 | met |
+| int_pm_differential, deg | 55 | 67.8 | 68.0 | 68.4 | met |
+| int_pm_common_mode, deg | 55 | 83.8 | 93.0 | 80.1 | met |
+| startup, us | 10 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
+| startup_before_search (own row), us | 1.0 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
+| supply_current, mA | 2 | 1.12 | | | met |
+| squarer and ota_tia: DRC, LVS | 0 errors, match | pass | | | met |
+| model_agreement, ber_5mv, logic and flow rows | | | | | not built, pending |
 
 ## Tools
 
 `signoff` is required: it runs the project's benches at the corners and judges each figure against
 the specification's limits. Only its last line, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means
 that everything that failed is on the pending list. Besides it the flow uses ngspice 45 with the
-IHP SG13G2 models under `$PDK_ROOT`, xschem, Verilator (through ngspice's `vlnggen`), GNU make and
-Python 3 with NumPy, SciPy and pytest.
+IHP SG13G2 models under `$PDK_ROOT`, xschem, Magic and KLayout for the drawn cells, Verilator
+(through ngspice's `vlnggen`), GNU make and Python 3 with NumPy, SciPy and pytest.
 
 ## Set-up
 
@@ -56,10 +58,19 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make chain` | builds the netlists, the logic library and the test signals, then runs the whole chain at the typical corner (about 27 minutes) |
-| `make check` | builds everything, runs the unit tests and the whole `signoff run signoff/macorel.toml` (about 70 minutes on 8 cores) |
+| `make chain` | builds the netlists, the layouts and their extracted netlists, the logic library and the test signals, then runs the whole chain at the typical corner (the chain transient took 32 to 40 minutes in the runs behind these figures, with other runs sharing the machine) |
+| `make check` | builds everything, runs the unit tests and `signoff run` on signoff/squarer.toml, signoff/ota_tia.toml and signoff/macorel.toml (97.6 minutes on 8 cores in the run of dd2d3e2) |
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages, prints the pending list, calls `make check` and prints the
+wall time and the CPU time summed over every process.
+
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | each block's shortest benches at the crossings of the specification's ranges |
+| `make votes` | the Monte Carlo of the trim search that sets the logic's vote counts |
+| `make plots` | the datasheet's plots from the last sign-off run and the drawn cells (needs matplotlib) |
 
 ## Layout of the project
 
@@ -67,9 +78,11 @@ On a fresh machine, from the project's root:
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the hand-written levels above them: tia, integrator, macorel |
+| layout/ | Magic scripts that draw the squarer and ota_tia, and the finger merge of their extracted netlists |
 | rtl/ | control.sv and its cosimulation wrapper |
 | benches/ | ngspice decks of the sign-off benches |
-| measure/ | measurements read after each bench, and the test-signal generator |
+| measure/ | measurements read after each bench, the test-signal generator and the vote computation |
 | tests/ | unit tests, stimulus cases (tests/cases/, written by `make cases`) and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes and the design review |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs |
+| doc/ | datasheet, design notes, the design review and the plot scripts |
