@@ -336,3 +336,80 @@ with every other open item. The plots are drawn by `make plots` from that run's 
 .. image:: plots/chain_tt.png
 
 .. image:: plots/stability_tt.png
+
+Crossings
+---------
+
+`make crossings` runs the stability, start-up and nominal calibration benches once at the crossings
+of the specification's ranges, outside CI. The figures below are from its run at commit f3a3c60,
+with the squarer and ota_tia extracted; every row is met and no run stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 1.08 V, -20 C, wcs passives
+     - ff, 1.08 V, 85 C, bcs passives
+     - ss, 1.08 V, -20 C, bcs passives
+     - ff, 1.32 V, 85 C, wcs passives
+   * - TIA differential phase margin, deg
+     - 55
+     - 94.8
+     - 117.7
+     - 95.9
+     - 103.0
+   * - TIA common-mode phase margin, deg
+     - 55
+     - 66.6
+     - 69.1
+     - 60.8
+     - 79.8
+   * - integrator differential phase margin, deg
+     - 55
+     - 68.0
+     - 69.2
+     - 70.0
+     - 66.3
+   * - integrator common-mode phase margin, deg
+     - 55
+     - 93.0
+     - 83.1
+     - 93.0
+     - 83.1
+   * - ramp end to settled bias and trim unit, us
+     - 1.0
+     - 0.42
+     - 0.58
+     - 0.34
+     - 0.79
+   * - residual offset after trim, matched devices
+     - 15%
+     - 5.20%
+     - 5.73%
+     - 6.29%
+     - 4.35%
+   * - residual after the supply move
+     - 15%
+     - 5.08%
+     - 6.50%
+     - 6.14%
+     - 4.24%
+   * - decision shift by the supply tone, matched devices
+     - 20%
+     - 1.01%
+     - 0.90%
+     - 1.04%
+     - 0.78%
+   * - reset release to cal_done, bit periods
+     - 64
+     - 22.14
+     - 22.14
+     - 22.14
+     - 22.14
+   * - integrated signal of the calibration bench's bit
+     - 
+     - 138.3 mV
+     - 129.7 mV
+     - 170.0 mV
+     - 121.6 mV

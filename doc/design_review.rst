@@ -57,7 +57,7 @@ First review
      - serious
      - The TIA output floor and the ota_int input ceiling crossed at slow, hot and low supply.
      - Cascode gates from replica stacks at the same current density in both OTAs.
-     - stability bench prints both output levels at each corner; the crossing runs are not run yet
+     - stability bench prints both output levels at each corner; make crossings (datasheet, Crossings)
    * - R7
      - serious
      - The vg replica's current would have lifted the vcm1 divider out of range.
