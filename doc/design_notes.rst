@@ -314,6 +314,12 @@ Time step too small at a comparator decision
   transients. The calibration and chain benches now resume only when the phase before reached its
   end, so a stopped run ends at once and its measurement fails.
 
+  The sign-off run of dd2d3e2, after vcm2 moved up to 0.43 to 0.48 V, stopped five of its 27
+  calibration runs (tt sample 6, slow samples 3, 6 and 7, fast sample 5), each 2 to 3.5 ns after
+  a strobe in the search or the verify bit, against one of 27 in the run of d7ff1ba. The
+  comparator's inputs sit at vcm2, so its regeneration near the trip point may be slower there;
+  this was not measured.
+
 Start-up ramp stopped at slow
   After vcm2 moved to the diode copy, the start-up bench's 100 us ramp stopped at slow with a time
   step too small at 44.6 us, near 0.48 V of supply, naming vdd_package, in the sign-off run of
