@@ -52,7 +52,7 @@ delete all
 
 * A resume after a stopped transient starts it again from zero while the cosimulated logic keeps
 * the time it had reached, so a run that stopped goes no further and its measurement fails.
-if time[length(time) - 1] > 14.5e-6
+if time[length(time) - 1] > 14.55e-6
   * the 2.44 GHz bit needs reltol = 1e-4
   option reltol=1e-4
   stop when time > 15.08u
@@ -60,7 +60,7 @@ if time[length(time) - 1] > 14.5e-6
   delete all
 end
 
-if time[length(time) - 1] > 15.0e-6
+if time[length(time) - 1] > 15.08e-6
   * back to the clocked setting once the signal bit has been strobed
   option reltol=1e-3
   resume

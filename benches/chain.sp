@@ -53,7 +53,7 @@ delete all
 
 * A resume after a stopped transient starts it again from zero while the cosimulated logic keeps
 * the time it had reached, so a run that stopped goes no further and its measurement fails.
-if time[length(time) - 1] > 11.4e-6
+if time[length(time) - 1] > 11.45e-6
   * the 2.44 GHz signal needs reltol = 1e-4
   option reltol=1e-4
   resume
