@@ -372,12 +372,12 @@ the mean chain run of that sign-off run: 53 s and 374 s of CPU per simulated mic
      - 
      - 0.04
    * - start-up, stability, the analog cells and the faults
-     - 24
+     - 18
      - 
      - 
      - 0.3
    * - all
-     - 55
+     - 49
      - 
      - 
      - 10.2

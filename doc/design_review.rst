@@ -159,8 +159,9 @@ Review of the first chain
      - Reduced to decks that stop within seconds to minutes. The stop needs the cosimulated logic
        and names no trouble node. The clocked benches hold every step under the logic's 1 ns output
        delay and lift XSPICE's step limit on the bridges' analog inputs (convstep, convabsstep);
-       with both, every reduced deck runs through, but whole sign-off runs still stop about once
-       each, a nanosecond or two after a strobe near the comparator's trip point. Still open.
+       with both, every reduced deck runs through, but the sign-off runs of d7ff1ba and dd2d3e2
+       still stopped one and five calibration runs, each a few nanoseconds after a strobe near the
+       comparator's trip point. Still open.
      - design notes (time step too small); signoff/pending (timestep-collapse and the rows whose
        runs stopped)
    * - T3
