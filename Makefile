@@ -87,11 +87,13 @@ votes:
 crossings: all
 	signoff run crossings/crossings.toml
 
-# the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib), and
-# the drawn cells from their GDS through KLayout's Python
+# the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib), the
+# drawn cells from their GDS through KLayout's Python, and every leaf cell's schematic through
+# xschem's SVG print and ImageMagick
 plots: layouts
 	python3 doc/plots.py $(BUILD)/signoff/macorel/spec
 	$(PYTHON_EXE) doc/layout_plots.py $(basename $(notdir $(LAYOUTS)))
+	python3 doc/schematic_plots.py $(CELLS)
 
 clean:
 	rm -rf $(BUILD) spec
