@@ -320,6 +320,18 @@ Time step too small at a comparator decision
   comparator's inputs sit at vcm2, so its regeneration near the trip point may be slower there;
   this was not measured.
 
+  The deck of slow sample 7 from that run stops alone at 7.06481 us in about 6 minutes. Saving
+  every node from 7.0638 us shows no digital activity at the stop: the strobe rose 1 ns earlier,
+  the comparator's outputs and the logic's input are still low, and the last accepted step of
+  206 ps carried latch_p from 0.14 to 0.41 V and drain_n from 0.65 to 0.97 V while the latch
+  regenerated on a 44 mV input. The stop and its time are the same with KLU as with Sparse. A
+  pause at 7.0644 us followed by a resume with unchanged options runs through that point, and so
+  do pauses that also set reltol = 1e-4, abstol = 1e-9 or itl4 = 50, so a pause alone moves the
+  trajectory enough and those passes tell nothing of the cause. A Newton solve that fails from a
+  converged state down to a step of 1e-20 s points at a convergence test that cannot pass at such
+  steps rather than at the circuit, but this ngspice build exports none of its solver's symbols,
+  so the failing solve could not be inspected and the cause is still not traced.
+
 Start-up ramp stopped at slow
   After vcm2 moved to the diode copy, the start-up bench's 100 us ramp stopped at slow with a time
   step too small at 44.6 us, near 0.48 V of supply, naming vdd_package, in the sign-off run of
