@@ -83,6 +83,16 @@ check: all tests
 votes:
 	python3 -m measure.votes
 
+.PHONY: logic flow
+
+# the reset test and the logic bench around the chain model, in Icarus
+logic:
+	python3 -m measure.logic
+
+# control.sv through the kit's stock OpenROAD flow, from scratch into $(BUILD)/flow
+flow:
+	python3 -m measure.flow
+
 # each block's shortest benches at the crossings of the ranges, outside CI; the datasheet records them
 crossings: all
 	signoff run crossings/crossings.toml

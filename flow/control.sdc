@@ -1,0 +1,31 @@
+current_design control
+
+set clk_period 25.0
+create_clock -name clk -period $clk_period [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# 5% derate on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports drive and load kit buffers
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# sync comes from a link flip-flop on clk, and every output leaves a fifth of the period outside
+set io_delay [expr {0.2 * $clk_period}]
+set_input_delay -max $io_delay -clock clk [get_ports sync]
+set_input_delay -min 0 -clock clk [get_ports sync]
+set_output_delay -max $io_delay -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]
+
+# The comparator strobes on cmp_clk, which rises on the falling clk edge, and its decision is
+# sampled on the next rising edge. The 11 ns covers cmp_clk's own path and 10 ns of resolution.
+set_input_delay -max 11.0 -clock clk -clock_fall [get_ports decision]
+set_input_delay -min 0.5 -clock clk -clock_fall [get_ports decision]
+
+# rst_n is asynchronous and only clears the synchroniser, so it keeps a bound and loses its hold check
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
