@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/control.so
 CASES := tests/cases/rf_seed1_011500ns_010111001.pwl tests/cases/rf_seed1_014600ns_1.pwl \
-	tests/cases/supply_tone_012600ns_4.pwl
+	tests/cases/supply_tone_012600ns_4.pwl tests/cases/rf_seed1_000050ns_10.pwl
 CONFIG := signoff/macorel.toml
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.merged.spice,$(wildcard layout/*.tcl))
@@ -107,3 +107,20 @@ plots: layouts
 
 clean:
 	rm -rf $(BUILD) spec
+
+.PHONY: ber calibration-statistics
+
+MODEL_RUNS := $(BUILD)/signoff/macorel.sim.model/spec/model
+
+# the model bench at every corner, whose run folders keep the model's parameters for the two
+# targets below
+$(MODEL_RUNS)/fast/parameters.json: measure/model.py $(wildcard model/*.sv benches/model/*) | all
+	signoff sim $(CONFIG) model
+
+# bit error rate of the chain model against input level at every corner (needs matplotlib)
+ber: $(MODEL_RUNS)/fast/parameters.json
+	python3 -m measure.model_ber $(MODEL_RUNS) doc/plots
+
+# residual offset of the trim search over mismatch samples of the chain model (needs matplotlib)
+calibration-statistics: $(MODEL_RUNS)/fast/parameters.json
+	python3 -m measure.model_calibration $(MODEL_RUNS) doc/plots
