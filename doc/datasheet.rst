@@ -73,35 +73,21 @@ ports carry no estimate, because the layouts hold their wiring. The kit's sg13_l
 compute each device's junction areas and perimeters from w and ng when a netlist gives none, as the
 schematics do.
 
-Layout
-------
+The leaf cells' schematics, drawn by `make plots` from the xschem files:
 
-The squarer and ota_tia are drawn by Magic scripts in layout/, which `make layouts` runs. Both
-pass the kit's DRC deck with no error and match their schematics in LVS; density and antenna rules
-are not run. The figures come from the sign-off run of dd2d3e2.
+.. image:: plots/schematic_squarer.png
 
-.. list-table::
-   :header-rows: 1
+.. image:: plots/schematic_ota_tia.png
 
-   * - Cell
-     - Size
-     - Area
-     - Extracted wiring capacitance
-     - Extracted devices, then joined for simulation
-   * - squarer
-     - 122.4 x 81.6 um
-     - 9987.8 um2
-     - 195 fF in 60 capacitors
-     - 42, joined into 13 (the 11 of the schematic and 2 dummies tied to the outputs)
-   * - ota_tia
-     - 83.95 x 87.36 um
-     - 7333.9 um2
-     - 1566 fF in 198 capacitors
-     - 674, joined into 33 (33 in the schematic)
+.. image:: plots/schematic_mixer.png
 
-.. image:: plots/layout_squarer.png
+.. image:: plots/schematic_ota_int.png
 
-.. image:: plots/layout_ota_tia.png
+.. image:: plots/schematic_comparator.png
+
+.. image:: plots/schematic_trim_dac.png
+
+.. image:: plots/schematic_bias.png
 
 Ports
 -----
@@ -213,6 +199,100 @@ Supply after calibration. The trim unit current is a threshold voltage over an r
 moves by under 0.5% across the whole supply range, and the integrator's output level moves by 15 to
 19 mV, so the supply may drift anywhere within 1.08 to 1.32 V after calibration; the residual after
 a move to the far end of the range is a row of the results.
+
+Chain model
+-----------
+
+model/ holds a real-number SystemVerilog model of the analog chain, one module a block, which runs
+in Icarus Verilog around control.sv. The squarer gives a current of its conversion gain times the
+low-pass part of the squared input, the TIA is a second-order closed loop, the mixer turns the TIA's
+output into a current through RIN and commutates it with lo while en is high, the integrator is a
+leaky capacitor shorted by int_rst, and the trim DAC adds 2 code - 63 units and the half unit. The
+comparator decides at each rising cmp_clk on the integrator's voltage plus its offset and a seeded
+Gaussian decision noise, and holds the decision until the next strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of chain_model
+     - Type
+     - Function
+   * - rf_level
+     - real in
+     - received level of the present bit, V rms at the 2 x 50 ohm source
+   * - data
+     - in
+     - the bit the received signal carries
+   * - offset
+     - real in
+     - extra offset at the comparator's input, V, added at each strobe
+   * - lo, en, int_rst, cmp_clk, cal, half, trim[5:0]
+     - in
+     - the logic's outputs, as on the transistor chain
+   * - decision
+     - out
+     - the comparator's decision, 2 ns after the strobe
+
+The model bench (`model`) runs the block decks of benches/model/ at each corner through signoff and
+fits the parameters below: two tones at 2.43 and 2.45 GHz into the squarer and TIA, the integrator's
+AC transfers, the trim DAC's operating points, and the chain's .noise run. It then runs two bits
+("10", 10 mV rms) of macorel_analog with the squarer and ota_tia extracted, driven through kit
+buffers, and the model on the same stimulus, and prints the worst relative error of the end-of-bit
+voltage. The decision noise is a .noise estimate (design notes, calibration noise and vote
+counts). The figures come from `signoff sim` of the model bench on the sources of commit 7564108.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - squarer conversion gain, mA/V^2
+     - 5.381
+     - 5.492
+     - 5.452
+   * - TIA transimpedance, kohm
+     - 5.500
+     - 5.847
+     - 4.759
+   * - TIA natural frequency, MHz, and quality factor
+     - 152.5, 0.80
+     - 127.3, 0.82
+     - 175.7, 0.75
+   * - RIN, kohm
+     - 20.22
+     - 22.18
+     - 18.39
+   * - integrating capacitance, fF
+     - 218.0
+     - 239.9
+     - 197.4
+   * - integrator leak time constant, us
+     - 2.14
+     - 3.16
+     - 1.30
+   * - trim unit and half unit, nA
+     - 3.787, 1.897
+     - 3.998, 1.999
+     - 3.635, 1.831
+   * - decision noise, mV rms (.noise estimate)
+     - 4.78
+     - 3.86
+     - 5.84
+   * - end-of-bit voltage of the 1 and the 0, transistors, mV
+     - 160.57, -141.70
+     - 149.43, -131.53
+     - 154.38, -139.20
+   * - the same, model, mV
+     - 164.51, -145.27
+     - 154.65, -135.12
+     - 163.29, -144.38
+
+The model reads 2.5 to 6% above the transistors at every corner. The transistor runs take their
+steps from reltol = 1e-4 at 2.44 GHz, which read the TIA's 20 MHz output of the squarer's block deck
+6% below a run with 25 ps steps (design notes, time step during the 2.44 GHz signal), so part of the
+difference is the transistor run's own error.
 
 Results
 -------
@@ -413,3 +493,135 @@ with the squarer and ota_tia extracted; every row is met and no run stopped.
      - 129.7 mV
      - 170.0 mV
      - 121.6 mV
+
+Bit error rate
+--------------
+
+`make ber` runs the chain model with each corner's parameters from the model bench against input
+levels of 3 to 12 mV rms, with Gaussian decision noise of the .noise estimate. The estimate is the
+mean error probability over the 32 bit positions and signs of the test signal; from 3 to 5 mV the
+noisy model also decided 512 bits at each level. The figures are from the run on the sources of
+commit ce45bec, with the model bench's parameters of the same sources (doc/plots/model_ber.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level, mV rms
+     - tt
+     - slow
+     - fast
+   * - 3
+     - 5.5e-3 (3 of 512 counted)
+     - 2.8e-3 (2 of 512)
+     - 1.5e-2 (7 of 512)
+   * - 4
+     - 8.6e-6 (0 of 512)
+     - 9.5e-7 (0 of 512)
+     - 1.3e-4 (0 of 512)
+   * - 5
+     - 2.9e-11 (0 of 512)
+     - 6.5e-14 (0 of 512)
+     - 2.6e-8 (0 of 512)
+   * - 6
+     - 2.3e-21
+     - 2.8e-27
+     - 5.5e-15
+
+At 3 mV rms the rate is above 1e-3 at every corner, and from 4 mV rms it is below 1e-3.
+
+.. image:: plots/model_ber.png
+
+Calibration statistics
+----------------------
+
+`make calibration-statistics` runs control.sv around the chain model on 200 samples at each corner
+with the input silent. Each sample draws the chain's offset with the spread of the mismatch
+calibration runs and the trim unit current with the spread of 16 mismatch runs of the trim deck,
+and every vote draws independent decision noise of the .noise estimate. The figures are from the run
+on the sources of commit ce45bec (doc/plots/model_calibration.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - offset spread, mV rms, and trim unit spread
+     - 110.3, 5.2%
+     - 89.2, 6.2%
+     - 111.5, 4.2%
+   * - residual after trim, mean and standard deviation
+     - 2.44%, 1.67%
+     - 2.61%, 1.77%
+     - 2.68%, 2.05%
+   * - residual after trim, worst of 200
+     - 8.11%
+     - 7.56%
+     - 9.84%
+   * - samples over the 15% limit, or ending at code 0 or 63
+     - 0
+     - 0
+     - 0
+   * - reset release to cal_done, bit periods
+     - 22.12
+     - 22.12
+     - 22.12
+
+No sample failed, which bounds the failure rate only near 1.5e-2; the 1e-4 that the vote counts
+aim at rests on the Monte Carlo of the search in the design notes. The model's trim DAC is exactly
+binary, so the DAC's own nonlinearity is not in these figures, and successive votes are drawn
+independent where the noise bench puts their correlation near 0.1.
+
+.. image:: plots/model_calibration.png
+
+Logic
+-----
+
+control.sv runs through the kit's stock OpenROAD flow (`flow` bench, `make flow`) at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It synthesises to 205
+cells (3342 um2) on a 9859 um2 core and routes with no violation. The decision input is constrained
+to arrive 11 ns after the falling clk edge, which covers cmp_clk's own path and 10 ns of comparator
+resolution. The logic bench (`logic` bench, `make logic`) checks calibration from offsets of either
+sign, cal_done, framing after misframed bits of either value, bit_out and bit_valid against the sent
+pattern, the control waveforms of every cycle and a reset in the middle of a search, around the
+chain model without noise; the reset test starts every register unknown.
+
+Supply current
+--------------
+
+The transistor benches run the logic in Verilator, so the supply current row holds the analog chain,
+the bias and the logic's kit buffers, 1.12 mA at 1.2 V and 27 C. The stock flow estimates the
+logic's power at 40 MHz with OpenSTA's default switching activity as 120 uW at its slow corner and
+182 uW at its fast one, at most 0.14 mA, so the whole IP draws at most 1.26 mA against the 2 mA
+limit.
+
+Layout
+------
+
+The squarer and ota_tia are drawn by Magic scripts in layout/, which `make layouts` runs. Both
+pass the kit's DRC deck with no error and match their schematics in LVS; density and antenna rules
+are not run. The figures come from the sign-off run of dd2d3e2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring capacitance
+     - Extracted devices, then joined for simulation
+   * - squarer
+     - 122.4 x 81.6 um
+     - 9987.8 um2
+     - 195 fF in 60 capacitors
+     - 42, joined into 13 (the 11 of the schematic and 2 dummies tied to the outputs)
+   * - ota_tia
+     - 83.95 x 87.36 um
+     - 7333.9 um2
+     - 1566 fF in 198 capacitors
+     - 674, joined into 33 (33 in the schematic)
+
+.. image:: plots/layout_squarer.png
+
+.. image:: plots/layout_ota_tia.png

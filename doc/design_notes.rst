@@ -243,6 +243,16 @@ at the range's end. With the held-mixer noise and independent votes the same pat
 2.9e-4 at fast, so that figure, which counts the front end's flicker unchopped, would ask for more
 votes. Calibration takes 22.1 bit periods from the reset release.
 
+Chain model
+-----------
+
+Own row on a model figure
+  The first own row held the worst bit at 5 mV rms against 3.1 sigma of the decision noise, with a
+  planted slip in the integrating capacitors. The slip moved the figure by about 1%, because the
+  decision noise at the strobe scales with the integrating capacitance as the signal does. The row
+  now holds the integrated signal at 10 mV rms against ten trim steps, which a slip that raises RIN
+  moves by nearly half, and the planted slip narrows the integrator's input resistors.
+
 Simulation
 ----------
 
@@ -270,6 +280,12 @@ Time step during the 2.44 GHz signal
   analog chain). With reltol = 1e-4 and the default chgtol, ngspice's own truncation-error control
   matched that 10 ps reference within 1% of the integrated signal at a thirtieth of the time;
   reltol = 1e-3 was 25% off, and a chgtol of 1e-13 or more was 40% off.
+  That 1% holds for the integrated signal of the chain, not for every node. The model bench's
+  front-end block deck, two tones into the squarer and the loaded TIA, read the TIA's 20 MHz output
+  at 2.81 mV with the steps left to reltol = 1e-4 against 2.99 mV with 10 ps steps, 6% low, and the
+  deck now holds its steps to 25 ps (2.97 mV). The chain model reads 2.5 to 6% above the two
+  transistor bits of the model bench, which run with the chain's setting, so the chain's integrated
+  signal may read a few percent low; this was not checked with shorter steps on the whole chain.
 
 Time step too small at a comparator decision
   Calibration runs of the first chain stopped now and then with "timestep too small" a fraction of

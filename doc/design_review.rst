@@ -26,7 +26,8 @@ First review
        through the capacitors' reactance and most of it never reached the TIA.
      - Both cores share the channel-side nodes and one coupling capacitor per input, so the
        product circulates through the TIA with no capacitor in the loop.
-     - chain bench (decisions, and the integrated signal it prints)
+     - chain bench (decisions, and the integrated signal it prints); the model bench's front-end
+       block deck, the squarer into the loaded TIA
    * - R2
      - fatal
      - A 100 ohm squarer against 5 to 10 kohm of feedback gave the TIA a noise gain of 100 to 200
@@ -78,12 +79,12 @@ First review
      - minor
      - The 5 mV stretch row had no noise line.
      - Noise line in the budget, from .noise plus self-noise.
-     - model row ber_5mv, not built yet (listed in signoff/pending)
+     - model bench, row ber_5mv (stretch) and the BER table of the datasheet
    * - R11
      - minor
      - The synthesised logic's supply current is missing from the transistor figure.
      - The flow bench prints OpenROAD's power estimate and the datasheet adds it.
-     - flow rows, not built yet (listed in signoff/pending)
+     - flow bench (flow.power_uw) and the datasheet's supply current section
    * - R12
      - minor
      - The TIA's lag at 20 MHz and the LO phase error cost a share of the signal.
@@ -188,7 +189,8 @@ Review of the first chain
      - Decision noise at the strobe from a .noise run of the chain in its calibration state, and
        vote counts per step from a Monte Carlo of the logic's search against the margin, for a
        failure rate under 1e-4.
-     - noise bench; make votes; design notes (calibration noise and vote counts)
+     - noise bench; make votes; design notes (calibration noise and vote counts); make
+       calibration-statistics on the chain model with seeded decision noise
    * - T6
      - serious
      - The planted circuit fault edited only ota_tia's schematic, which no longer reaches the
@@ -200,13 +202,15 @@ Review of the first chain
      - minor
      - The TIA's loop gain is about 2 at 20 MHz, so its gain follows the OTA's gm, not RF.
      - The chain model takes the TIA's closed-loop gain from its block run.
-     - model_agreement, not built yet (listed in signoff/pending)
+     - model bench (TIA gain, natural frequency and quality from the front-end block deck), row
+       model_agreement
    * - T8
      - minor
      - A fault that lowers the conversion gain moves transistors and model alike, so
        model_agreement cannot catch it.
      - The model's fault is caught by a binding row on a model figure.
-     - fault-model, not built yet (listed in signoff/pending)
+     - own row signal_over_trim_step on the model, and the planted fault
+       integrator_input_resistors_narrow that it catches (signoff faults check)
    * - T9
      - minor
      - The measurement expected exactly 18 strobes in groups of three, and the logic's 2-bit vote

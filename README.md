@@ -50,7 +50,9 @@ signoff/pending. The full table is in doc/datasheet.rst.
 the specification's limits. Only its last line, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means
 that everything that failed is on the pending list. Besides it the flow uses ngspice 45 with the
 IHP SG13G2 models under `$PDK_ROOT`, xschem, Magic and KLayout for the drawn cells, Verilator
-(through ngspice's `vlnggen`), GNU make and Python 3 with NumPy, SciPy and pytest.
+(through ngspice's `vlnggen`), Icarus Verilog 13 for the chain model and the logic's benches,
+OpenROAD-flow-scripts in `$FLOW_HOME` (Yosys and OpenROAD) for the logic's flow, GNU make and
+Python 3 with NumPy, SciPy and pytest. `make plots` also needs matplotlib and ImageMagick.
 
 ## Set-up
 
@@ -70,7 +72,11 @@ Other targets, outside CI:
 |---|---|
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges |
 | `make votes` | the Monte Carlo of the trim search that sets the logic's vote counts |
-| `make plots` | the datasheet's plots from the last sign-off run and the drawn cells (needs matplotlib) |
+| `make logic` | the reset test and the logic bench in Icarus (about 35 s) |
+| `make flow` | control.sv through the kit's stock OpenROAD flow into build/flow (about 2.5 minutes on one thread) |
+| `make ber` | bit error rate of the chain model against input level at every corner |
+| `make calibration-statistics` | the residual offset of the trim search over mismatch samples of the chain model |
+| `make plots` | the datasheet's plots from the last sign-off run, the drawn cells and the leaf schematics |
 
 ## Layout of the project
 
@@ -80,7 +86,10 @@ Other targets, outside CI:
 | spice/ | the hand-written levels above them: tia, integrator, macorel |
 | layout/ | Magic scripts that draw the squarer and ota_tia, and the finger merge of their extracted netlists |
 | rtl/ | control.sv and its cosimulation wrapper |
-| benches/ | ngspice decks of the sign-off benches |
+| model/ | the real-number SystemVerilog model of the analog chain, one module a block |
+| tb/ | the logic bench around control.sv and the chain model, and the reset test |
+| flow/ | the stock OpenROAD flow's configuration and constraints for control.sv |
+| benches/ | ngspice decks of the sign-off benches, and under benches/model/ the model's block decks and Icarus benches |
 | measure/ | measurements read after each bench, the test-signal generator and the vote computation |
 | tests/ | unit tests, stimulus cases (tests/cases/, written by `make cases`) and planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
