@@ -39,8 +39,9 @@ let trim_down = i(v.xdut.vmonitor_trim_down)
 wrdata startup_1us.txt vdd_die vcm1 vg tia_cm int_cm ib_tia ib_int iref_trim trim_up trim_down
 alterparam ramp=100u
 reset
-* Steps of up to 100 ns stopped this ramp at slow with a time step too small near 0.48 V of supply.
-tran 100n 130u 0 20n
+* Steps of up to 100 ns, and later of 20 ns, stopped this ramp at slow with a time step too small
+* at 0.48 and 0.62 V of supply.
+tran 100n 130u 0 10n
 let vdd_die = v(vdd_die) - v(vss_die)
 let vcm1 = v(xdut.vcm1) - v(vss_die)
 let vg = v(xdut.vg) - v(vss_die)

@@ -355,6 +355,13 @@ Start-up ramp stopped at slow
   bias, without vcm2's resistor or without its capacitor. With steps held under 20 ns the ramp runs
   through at all three corners, and the figures read from the 1 us ramp are unchanged.
 
+  After the leaf schematics were redrawn, which reorders the netlists' lines, the sign-off run of
+  ce45bec stopped the same ramp at slow at 57.2 us, near 0.62 V of supply, again naming
+  vdd_package. With steps held under 10 ns the ramp runs through at tt, slow and fast (decks of
+  that run, about 2 minutes each), and the figures read from the 1 us ramp are again unchanged. The
+  step limit moves the trajectory; it is not a fix of the cause, which is the untraced stop
+  described above.
+
 trtol forced to 1
   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, which doubled the time
   points of the cosimulated benches. `set xtrtol=7` restores the default.
