@@ -297,14 +297,14 @@ difference is the transistor run's own error.
 Results
 -------
 
-Every figure here is from the sign-off run of commit dd2d3e2 (`.ci/run` on a clean clone), with
-transistors throughout: the squarer and ota_tia from their extracted layouts, every other cell from
-its schematic. signoff labels these rows "schematic" because most cells of the benches are not
-drawn. Five of the 24 mismatch calibration runs stopped in ngspice a few nanoseconds after a strobe
-(tt sample 6, slow samples 3, 6 and 7, fast sample 5), so the sample rows count the samples that
-ran, given in brackets, and stay open in signoff/pending. The start-up bench stopped at slow in
-its 100 us ramp; figures marked (*) come from the same deck rerun alone with steps under 20 ns,
-which the bench now uses.
+Every figure here is from the sign-off run of commit ce45bec (`.ci/run` on a clean clone, 8 cores).
+"Transistors, extracted core" means transistors throughout, with the squarer and ota_tia from their
+extracted layouts and every other cell from its schematic; signoff labels these rows "schematic"
+because most cells of the benches are not drawn. Four of the 24 mismatch calibration runs stopped in
+ngspice a few nanoseconds after a strobe (tt sample 6, slow samples 7 and 8, fast sample 7), so the
+sample rows count the samples that ran, given in brackets, and stay open in signoff/pending. The
+start-up bench stopped at slow in its 100 us ramp; figures marked (*) come from the same deck rerun
+alone with steps under 10 ns, which the bench now uses.
 
 .. list-table::
    :header-rows: 1
@@ -314,104 +314,161 @@ which the bench now uses.
      - tt
      - slow
      - fast
+     - View
    * - decisions of 10111001 after a misframed 0 and sync, wrong bits
      - 0
      - 0
      - 0
      - 0
+     - transistors, extracted core
    * - integrated signal of a bit, chain bench
      - 
-     - 161.2 mV
-     - 150.0 mV
-     - 151.9 mV
+     - 161.5 mV
+     - 149.7 mV
+     - 158.1 mV
+     - transistors, extracted core
    * - integrator reset leftover, chain bench
      - 
-     - 0.005 mV
+     - 0.006 mV
      - 0.054 mV
      - 0.003 mV
+     - transistors, extracted core
    * - residual offset after trim, worst of the mismatch samples that ran
      - 15%
-     - 7.23% (7)
-     - 6.51% (5)
-     - 6.75% (7)
+     - 7.48% (7)
+     - 6.86% (6)
+     - 6.97% (7)
+     - transistors, extracted core
    * - residual offset after trim, matched devices
      - 
-     - 5.00%
-     - 5.20%
-     - 5.37%
+     - 5.01%
+     - 5.29%
+     - 5.42%
+     - transistors, extracted core
    * - residual after the supply moved to the far end of its range, worst of the samples that ran (own row)
      - 15%
-     - 6.66%
-     - 7.46%
-     - 7.99%
+     - 7.86%
+     - 8.87%
+     - 9.37%
+     - transistors, extracted core
    * - offset before trim, largest of the samples that ran (stretch row)
      - none
-     - 122%
-     - 57.3%
-     - 116%
+     - 49.5%
+     - 50.3%
+     - 78.1%
+     - transistors, extracted core
    * - integrated signal of the calibration bench's bit, matched devices
      - 
-     - 146.2 mV
-     - 138.3 mV
-     - 143.6 mV
+     - 145.8 mV
+     - 135.9 mV
+     - 142.3 mV
+     - transistors, extracted core
    * - reset release to cal_done, bit periods
      - 64
      - 22.14
      - 22.14
      - 22.14
+     - transistors, extracted core
    * - decision shift by a 20 mV, 20 MHz supply tone, worst phase, worst of the samples that ran
      - 20%
-     - 11.63%
-     - 8.58%
-     - 8.99%
+     - 11.08%
+     - 10.63%
+     - 7.07%
+     - transistors, extracted core
    * - the same, matched devices
      - 
      - 1.04%
-     - 1.01%
+     - 1.03%
      - 1.07%
+     - transistors, extracted core
    * - TIA differential phase margin
      - 55 deg
      - 92.8
      - 94.8
      - 106.0
+     - transistors, extracted core
    * - TIA common-mode phase margin
      - 55 deg
      - 73.8
      - 66.6
      - 74.2
+     - transistors, extracted core
    * - integrator differential phase margin, worse state
      - 55 deg
      - 67.8
      - 68.0
      - 68.4
+     - transistors, extracted core
    * - integrator common-mode phase margin, worse state
      - 55 deg
      - 83.8
      - 93.0
      - 80.1
+     - transistors, extracted core
    * - settling after a 1 us supply ramp, bias, one trim unit and both OTA levels
      - 10 us (1.0 us own row)
      - 0.49 us
      - 0.42 us (*)
      - 0.60 us
+     - transistors, extracted core
    * - trim unit current after the ramp
      - 
      - 3.79 nA
      - 4.00 nA (*)
      - 3.64 nA
-   * - vcm1 and vg after the ramp
-     - 
-     - 0.299 V, 0.767 V
-     - 0.270 V, 0.800 V (*)
-     - 0.329 V, 0.734 V
+     - transistors, extracted core
    * - supply current at 1.2 V, 27 C
      - 2 mA
      - 1.12 mA
      - 
      - 
+     - transistors, extracted core
+   * - model against transistors, end-of-bit integrator voltage
+     - 10%
+     - 2.52%
+     - 3.49%
+     - 5.77%
+     - model and transistors
+   * - bit error rate at 5 mV rms, decision noise a .noise estimate (stretch row)
+     - 1e-3
+     - 2.9e-11
+     - 6.5e-14
+     - 2.6e-8
+     - model
+   * - integrated signal at 10 mV rms over the trim step (own row)
+     - 10 steps
+     - 11.94
+     - 11.18
+     - 11.94
+     - model
+   * - failed checks of the logic bench around the chain model
+     - 0
+     - 0 of 718
+     - 
+     - 
+     - logic in Icarus, model
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - 
+     - logic in Icarus
+   * - violations after detailed routing, stock OpenROAD flow
+     - 0
+     - 0
+     - 
+     - 
+     - flow
+   * - worst setup or hold slack, 5% derate, Liberty slow and fast
+     - 0 ns
+     - 
+     - 0.27 ns
+     - 0.11 ns
+     - flow
 
-The chain model, the logic bench and the flow rows are not built, and signoff/pending lists them
-with every other open item. The plots are drawn by `make plots` from that run's folders.
+signoff/pending lists every open item. The plots are drawn by `make plots` from the run folders of
+the sign-off run of dd2d3e2, whose stability figures equal these and whose integrated signal
+differs from these by up to 4% (fast).
 
 .. image:: plots/chain_tt.png
 
@@ -601,7 +658,7 @@ Layout
 
 The squarer and ota_tia are drawn by Magic scripts in layout/, which `make layouts` runs. Both
 pass the kit's DRC deck with no error and match their schematics in LVS; density and antenna rules
-are not run. The figures come from the sign-off run of dd2d3e2.
+are not run. The figures come from the sign-off run of ce45bec.
 
 .. list-table::
    :header-rows: 1

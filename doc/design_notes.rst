@@ -448,3 +448,9 @@ the budget is out of reach at these rates, and signoff/pending keeps the row ci-
 In that run the benches still resumed after a stop, which restarted the transient, and the
 restarted transients of the five stopped runs were ended once the stop appeared in their logs,
 about 65 CPU minutes after their stops; the CPU sum includes them. The benches now end at a stop.
+
+The sign-off run of ce45bec, which adds the chain model, logic and flow benches, took 5433 s wall
+(90.6 minutes) on 8 cores with a CPU sum of 38013 s (10.56 CPU hours), four calibration runs and
+the slow start-up ramp having stopped early. Timed alone at tt before they joined CI, the model
+bench took 543 s of CPU (its two transistor bits 391 s), the model_margin bench 32 s, the logic
+bench 32 s and the flow 139 to 157 s; the model's planted fault took 194 s.

@@ -18,22 +18,22 @@ control logic nulls the chain's offset through a 6-bit current trim DAC.
 
 ## Results
 
-Every figure below is from the sign-off run of commit dd2d3e2 (`.ci/run` on a clean clone, 8
-cores), in ngspice through `signoff`, with transistors throughout: the squarer and ota_tia from
-their extracted layouts, every other cell from its schematic. signoff labels the chain's rows
-"schematic" because most of its cells are not drawn. Sample rows give the worst of the samples that
-ran; five of the 24 calibration runs stopped in the simulator, and those rows stay in
-signoff/pending. The full table is in doc/datasheet.rst.
+Every figure below is from the sign-off run of commit ce45bec (`.ci/run` on a clean clone, 8
+cores). Transistor rows run the squarer and ota_tia from their extracted layouts and every other
+cell from its schematic; signoff labels them "schematic" because most of the cells are not drawn.
+Sample rows give the worst of the samples that ran; four of the 24 calibration runs stopped in the
+simulator, and those rows stay in signoff/pending. The full table, with each row's view, is in
+doc/datasheet.rst.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | decisions_typical, wrong bits of 10111001 | 0 | 0 | | | met |
 | decisions, wrong bits of 10111001 | 0 | 0 | 0 | 0 | met |
-| residual_offset, worst of the samples that ran | 15% | 7.23% | 6.51% | 6.75% | open: 5 runs stopped |
-| residual_after_supply_move (own row), worst of the samples that ran | 15% | 6.66% | 7.46% | 7.99% | open: 5 runs stopped |
-| untrimmed_offset, largest of the samples that ran (stretch) | none | 122% | 57.3% | 116% | reported |
+| residual_offset, worst of the samples that ran | 15% | 7.48% | 6.86% | 6.97% | open: 4 runs stopped |
+| residual_after_supply_move (own row), worst of the samples that ran | 15% | 7.86% | 8.87% | 9.37% | open: 4 runs stopped |
+| untrimmed_offset, largest of the samples that ran (stretch) | none | 49.5% | 50.3% | 78.1% | reported |
 | calibration_time, bit periods | 64 | 22.14 | 22.14 | 22.14 | met |
-| supply_tone, worst of the samples that ran | 20% | 11.63% | 8.58% | 8.99% | open: 5 runs stopped |
+| supply_tone, worst of the samples that ran | 20% | 11.08% | 10.63% | 7.07% | open: 4 runs stopped |
 | tia_pm_differential, deg | 55 | 92.8 | 94.8 | 106.0 | met |
 | tia_pm_common_mode, deg | 55 | 73.8 | 66.6 | 74.2 | met |
 | int_pm_differential, deg | 55 | 67.8 | 68.0 | 68.4 | met |
@@ -41,8 +41,14 @@ signoff/pending. The full table is in doc/datasheet.rst.
 | startup, us | 10 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
 | startup_before_search (own row), us | 1.0 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
 | supply_current, mA | 2 | 1.12 | | | met |
+| model_agreement (model against transistors) | 10% | 2.52% | 3.49% | 5.77% | met |
+| ber_5mv (model, stretch) | 1e-3 | 2.9e-11 | 6.5e-14 | 2.6e-8 | reported |
+| signal_over_trim_step (model, own row), steps | 10 | 11.94 | 11.18 | 11.94 | met |
+| logic_bench, failed checks | 0 | 0 | | | met |
+| logic_reset, outputs unknown | 0 | 0 | | | met |
+| flow_violations | 0 | 0 | | | met |
+| flow_slack_slow and flow_slack_fast, ns | 0 | | 0.27 | 0.11 | met |
 | squarer and ota_tia: DRC, LVS | 0 errors, match | pass | | | met |
-| model_agreement, ber_5mv, logic and flow rows | | | | | not built, pending |
 
 ## Tools
 
@@ -61,7 +67,7 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make chain` | builds the netlists, the layouts and their extracted netlists, the logic library and the test signals, then runs the whole chain at the typical corner (the chain transient took 32 to 40 minutes in the runs behind these figures, with other runs sharing the machine) |
-| `make check` | builds everything, runs the unit tests and `signoff run` on signoff/squarer.toml, signoff/ota_tia.toml and signoff/macorel.toml (97.6 minutes on 8 cores in the run of dd2d3e2) |
+| `make check` | builds everything, runs the unit tests and `signoff run` on signoff/squarer.toml, signoff/ota_tia.toml and signoff/macorel.toml (90.6 minutes on 8 cores in the run of ce45bec) |
 
 `.ci/run` installs the Python packages, prints the pending list, calls `make check` and prints the
 wall time and the CPU time summed over every process.
