@@ -336,17 +336,35 @@ Time step too small at a comparator decision
   comparator's inputs sit at vcm2, so its regeneration near the trip point may be slower there;
   this was not measured.
 
-  The deck of slow sample 7 from that run stops alone at 7.06481 us in about 6 minutes. Saving
-  every node from 7.0638 us shows no digital activity at the stop: the strobe rose 1 ns earlier,
-  the comparator's outputs and the logic's input are still low, and the last accepted step of
-  206 ps carried latch_p from 0.14 to 0.41 V and drain_n from 0.65 to 0.97 V while the latch
-  regenerated on a 44 mV input. The stop and its time are the same with KLU as with Sparse. A
-  pause at 7.0644 us followed by a resume with unchanged options runs through that point, and so
-  do pauses that also set reltol = 1e-4, abstol = 1e-9 or itl4 = 50, so a pause alone moves the
-  trajectory enough and those passes tell nothing of the cause. A Newton solve that fails from a
-  converged state down to a step of 1e-20 s points at a convergence test that cannot pass at such
-  steps rather than at the circuit, but this ngspice build exports none of its solver's symbols,
-  so the failing solve could not be inspected and the cause is still not traced.
+  The deck of slow sample 7 from the sign-off run of ce45bec stops alone at 7.06481 us in about
+  6 minutes. Saving every node from 7.0638 us shows no digital activity at the stop: the strobe rose
+  1 ns earlier and the last accepted step of 206 ps carried latch_p from 0.14 to 0.41 V while the
+  latch regenerated on a 44 mV input. Pauses, option changes, KLU against Sparse and itl4 from 3 to
+  200 either left the stop in place or moved the trajectory, so they told nothing of the cause.
+
+  The cause was found by running the deck with ngspice's debug output and with the floating-point
+  invalid-operation trap enabled (a preloaded constructor calling feenableexcept under gdb, outside
+  the project). The debug output reports node vdd_package as NaN in every Newton iterate from the
+  first failing step on. The trap stops inside PSP's evaluation of the pmos in the middle of the
+  stack of x_gate_b, a kit NOR3 in the mixer, taking the square root of -7.8e-10. The Newton
+  iterate handed to that evaluation, read from ngspice's solution vector at the trap, holds node
+  voltages from 1e5 to 5e8 V for a trial step of 301 ps from 7.064807 us. The chain of events is:
+
+  - the truncation control lets the step grow to 200 to 300 ps while the latch regenerates, because
+    the latch nodes carry less charge than chgtol (1e-14 C), so their charge error never limits it;
+  - across such a step the Newton iterate diverges, and PSP, compiled through OSDI without voltage
+    limiting, returns NaN at those voltages;
+  - ngspice starts the retry of a rejected step from the last Newton iterate, which the OSDI devices
+    evaluate as they find it, so every shorter retry is NaN as well, down to delmin.
+
+  A near-metastable decision, which the calibration makes often near the null, is what keeps the
+  latch regenerating long enough for the step to grow. The fix holds the step under 100 ps for the
+  first 5 ns of each strobe: in the chain's netlist, XSPICE gates clocked by the logic's strobe
+  drive a bridge whose output ramps every 100 ps, and each ramp is a breakpoint. That adds about 8%
+  of time points to a calibration run, against about 45% for chgtol = 1e-15 and 100% for 1e-16,
+  which would hold every node of the chain. The deck of slow sample 7 runs through with the hold.
+  Lowering trtol or chgtol, or the 0.9 ns step limit, only makes the diverging step rarer. Whether
+  the stop of the start-up ramp below had the same NaN cause was not checked.
 
 Start-up ramp stopped at slow
   After vcm2 moved to the diode copy, the start-up bench's 100 us ramp stopped at slow with a time

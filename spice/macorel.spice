@@ -82,6 +82,20 @@ acontrol_out [cal_done_d bit_valid_d bit_out_d half_d trim5_d trim4_d trim3_d tr
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model control d_cosim simulation="$ROOT/build/cosim/control.so" delay=1n
 
+* step hold after each strobe
+* The truncation control does not see the comparator's latch regenerate, because its nodes carry
+* less charge than chgtol. A step of 300 ps across a slow decision drove PSP's Newton iterate to
+* NaN, and ngspice starts every shorter retry from that iterate, so the run stopped with a time step
+* too small. These gates put a breakpoint every 100 ps for the first 5 ns of each strobe.
+astrobe_late cmp_clk_d strobe_late step_hold_delay
+astrobe_window [cmp_clk_d ~strobe_late] strobe_window step_hold_window
+astep_tick [strobe_window step_tick] step_tick step_hold_tick
+astep_bridge [step_tick] [step_tick_analog] step_hold_bridge
+.model step_hold_delay d_buffer rise_delay=5n fall_delay=1p
+.model step_hold_window d_and rise_delay=1p fall_delay=1p
+.model step_hold_tick d_nand rise_delay=100p fall_delay=100p
+.model step_hold_bridge dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+
 * logic output buffers
 xlo_buffer lo lo_l vdd vss sg13g2_buf_2
 xen_buffer en en_l vdd vss sg13g2_buf_2
