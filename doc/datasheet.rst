@@ -297,14 +297,11 @@ difference is the transistor run's own error.
 Results
 -------
 
-Every figure here is from the sign-off run of commit ce45bec (`.ci/run` on a clean clone, 8 cores).
-"Transistors, extracted core" means transistors throughout, with the squarer and ota_tia from their
-extracted layouts and every other cell from its schematic; signoff labels these rows "schematic"
-because most cells of the benches are not drawn. Four of the 24 mismatch calibration runs stopped in
-ngspice a few nanoseconds after a strobe (tt sample 6, slow samples 7 and 8, fast sample 7), so the
-sample rows count the samples that ran, given in brackets, and stay open in signoff/pending. The
-start-up bench stopped at slow in its 100 us ramp; figures marked (*) come from the same deck rerun
-alone with steps under 10 ns, which the bench now uses.
+Every figure here is from the sign-off run of commit 1dee3ba (`.ci/run` on a clean clone, 8 cores),
+in which every run ended. "Transistors, extracted core" means transistors throughout, with the
+squarer and ota_tia from their extracted layouts and every other cell from its schematic; signoff
+labels these rows "schematic" because most cells of the benches are not drawn. Sample rows give the
+worst of the 8 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -323,45 +320,45 @@ alone with steps under 10 ns, which the bench now uses.
      - transistors, extracted core
    * - integrated signal of a bit, chain bench
      - 
-     - 161.5 mV
-     - 149.7 mV
-     - 158.1 mV
+     - 160.8 mV
+     - 149.8 mV
+     - 155.4 mV
      - transistors, extracted core
    * - integrator reset leftover, chain bench
      - 
-     - 0.006 mV
+     - 0.005 mV
      - 0.054 mV
      - 0.003 mV
      - transistors, extracted core
-   * - residual offset after trim, worst of the mismatch samples that ran
+   * - residual offset after trim, worst of 8 mismatch samples
      - 15%
-     - 7.48% (7)
-     - 6.86% (6)
-     - 6.97% (7)
+     - 7.52%
+     - 6.79%
+     - 6.95%
      - transistors, extracted core
    * - residual offset after trim, matched devices
      - 
-     - 5.01%
-     - 5.29%
-     - 5.42%
+     - 5.00%
+     - 5.35%
+     - 5.38%
      - transistors, extracted core
-   * - residual after the supply moved to the far end of its range, worst of the samples that ran (own row)
+   * - residual after the supply moved to the far end of its range, worst of 8 samples (own row)
      - 15%
-     - 7.86%
-     - 8.87%
-     - 9.37%
+     - 7.82%
+     - 8.79%
+     - 9.38%
      - transistors, extracted core
-   * - offset before trim, largest of the samples that ran (stretch row)
+   * - offset before trim, largest of 8 samples (stretch row)
      - none
-     - 49.5%
-     - 50.3%
-     - 78.1%
+     - 49.1%
+     - 50.2%
+     - 78.4%
      - transistors, extracted core
    * - integrated signal of the calibration bench's bit, matched devices
      - 
-     - 145.8 mV
-     - 135.9 mV
-     - 142.3 mV
+     - 145.9 mV
+     - 134.5 mV
+     - 143.3 mV
      - transistors, extracted core
    * - reset release to cal_done, bit periods
      - 64
@@ -369,17 +366,17 @@ alone with steps under 10 ns, which the bench now uses.
      - 22.14
      - 22.14
      - transistors, extracted core
-   * - decision shift by a 20 mV, 20 MHz supply tone, worst phase, worst of the samples that ran
+   * - decision shift by a 20 mV, 20 MHz supply tone, worst phase, worst of 8 samples
      - 20%
-     - 11.08%
-     - 10.63%
-     - 7.07%
+     - 11.01%
+     - 10.51%
+     - 7.76%
      - transistors, extracted core
    * - the same, matched devices
      - 
      - 1.04%
-     - 1.03%
-     - 1.07%
+     - 1.04%
+     - 0.83%
      - transistors, extracted core
    * - TIA differential phase margin
      - 55 deg
@@ -408,13 +405,13 @@ alone with steps under 10 ns, which the bench now uses.
    * - settling after a 1 us supply ramp, bias, one trim unit and both OTA levels
      - 10 us (1.0 us own row)
      - 0.49 us
-     - 0.42 us (*)
+     - 0.42 us
      - 0.60 us
      - transistors, extracted core
    * - trim unit current after the ramp
      - 
      - 3.79 nA
-     - 4.00 nA (*)
+     - 4.00 nA
      - 3.64 nA
      - transistors, extracted core
    * - supply current at 1.2 V, 27 C
@@ -437,7 +434,7 @@ alone with steps under 10 ns, which the bench now uses.
      - model
    * - integrated signal at 10 mV rms over the trim step (own row)
      - 10 steps
-     - 11.94
+     - 11.93
      - 11.18
      - 11.94
      - model
@@ -468,7 +465,7 @@ alone with steps under 10 ns, which the bench now uses.
 
 signoff/pending lists every open item. The plots are drawn by `make plots` from the run folders of
 the sign-off run of dd2d3e2, whose stability figures equal these and whose integrated signal
-differs from these by up to 4% (fast).
+differs from these by up to 2.3% (fast).
 
 .. image:: plots/chain_tt.png
 

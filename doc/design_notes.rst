@@ -362,7 +362,11 @@ Time step too small at a comparator decision
   first 5 ns of each strobe: in the chain's netlist, XSPICE gates clocked by the logic's strobe
   drive a bridge whose output ramps every 100 ps, and each ramp is a breakpoint. That adds about 8%
   of time points to a calibration run, against about 45% for chgtol = 1e-15 and 100% for 1e-16,
-  which would hold every node of the chain. The deck of slow sample 7 runs through with the hold.
+  which would hold every node of the chain. The deck of slow sample 7 runs through with the hold,
+  and in the tt calibration deck the longest step in the 5 ns after a strobe fell from 900 ps to
+  53 ps while the run took 4% longer (800 s against 766 s, run side by side). In the sign-off run
+  of 1dee3ba, the first with the hold, every run ended: 27 calibration runs, 3 chain runs and the
+  rest.
   Lowering trtol or chgtol, or the 0.9 ns step limit, only makes the diverging step rarer. Whether
   the stop of the start-up ramp below had the same NaN cause was not checked.
 
@@ -472,3 +476,10 @@ The sign-off run of ce45bec, which adds the chain model, logic and flow benches,
 the slow start-up ramp having stopped early. Timed alone at tt before they joined CI, the model
 bench took 543 s of CPU (its two transistor bits 391 s), the model_margin bench 32 s, the logic
 bench 32 s and the flow 139 to 157 s; the model's planted fault took 194 s.
+
+The sign-off run of 1dee3ba, with the step hold after each strobe, took 5593 s wall (93.2 minutes)
+on 8 cores with a CPU sum of 37821 s (10.51 CPU hours), and every run ended. Its runs took, while
+sharing the cores: calibration 905 to 1267 s (median 1029 s, 27 runs, 28454 s in all), chain 1996
+to 2167 s (6296 s), power 130 s, start-up 90 to 98 s, the chain's stability 26 to 28 s, the
+stability of ota_tia 94 to 141 s and of the squarer 18 to 25 s, and the planted ota_tia fault 79
+to 121 s; the simulation runs sum to 36035 s (10.0 CPU hours).

@@ -157,14 +157,12 @@ Review of the first chain
      - serious
      - ngspice stopped with a time step too small a fraction of a nanosecond after a strobe, so a
        run failed its rows with no change to the circuit.
-     - Reduced to decks that stop within seconds to minutes. The stop needs the cosimulated logic
-       and names no trouble node. The clocked benches hold every step under the logic's 1 ns output
-       delay and lift XSPICE's step limit on the bridges' analog inputs (convstep, convabsstep);
-       with both, every reduced deck runs through, but the sign-off runs of d7ff1ba and dd2d3e2
-       still stopped one and five calibration runs, each a few nanoseconds after a strobe near the
-       comparator's trip point. Still open.
-     - design notes (time step too small); signoff/pending (timestep-collapse and the rows whose
-       runs stopped)
+     - Traced in the deck of slow sample 7: across a step of about 300 ps through a slow latch
+       decision the Newton iterate diverged, PSP returned NaN, and ngspice started every shorter
+       retry from that iterate. The chain's netlist now holds the step under 100 ps for the first
+       5 ns of each strobe, besides the 0.9 ns step limit and the lifted input limit of the bridges.
+       Every run of the sign-off run of 1dee3ba ended. Closed.
+     - design notes (time step too small); sign-off run of 1dee3ba
    * - T3
      - serious
      - The trim unit current went as vdd squared, so a supply move after calibration scaled the

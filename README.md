@@ -18,32 +18,31 @@ control logic nulls the chain's offset through a 6-bit current trim DAC.
 
 ## Results
 
-Every figure below is from the sign-off run of commit ce45bec (`.ci/run` on a clean clone, 8
-cores). Transistor rows run the squarer and ota_tia from their extracted layouts and every other
-cell from its schematic; signoff labels them "schematic" because most of the cells are not drawn.
-Sample rows give the worst of the samples that ran; four of the 24 calibration runs stopped in the
-simulator, and those rows stay in signoff/pending. The full table, with each row's view, is in
-doc/datasheet.rst.
+Every figure below is from the sign-off run of commit 1dee3ba (`.ci/run` on a clean clone, 8
+cores), in which every run ended. Transistor rows run the squarer and ota_tia from their extracted
+layouts and every other cell from its schematic; signoff labels them "schematic" because most of the
+cells are not drawn. Sample rows give the worst of the 8 mismatch samples at each corner. The full
+table, with each row's view, is in doc/datasheet.rst.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | decisions_typical, wrong bits of 10111001 | 0 | 0 | | | met |
 | decisions, wrong bits of 10111001 | 0 | 0 | 0 | 0 | met |
-| residual_offset, worst of the samples that ran | 15% | 7.48% | 6.86% | 6.97% | open: 4 runs stopped |
-| residual_after_supply_move (own row), worst of the samples that ran | 15% | 7.86% | 8.87% | 9.37% | open: 4 runs stopped |
-| untrimmed_offset, largest of the samples that ran (stretch) | none | 49.5% | 50.3% | 78.1% | reported |
+| residual_offset, worst of 8 samples | 15% | 7.52% | 6.79% | 6.95% | met |
+| residual_after_supply_move (own row), worst of 8 samples | 15% | 7.82% | 8.79% | 9.38% | met |
+| untrimmed_offset, largest of 8 samples (stretch) | none | 49.1% | 50.2% | 78.4% | reported |
 | calibration_time, bit periods | 64 | 22.14 | 22.14 | 22.14 | met |
-| supply_tone, worst of the samples that ran | 20% | 11.08% | 10.63% | 7.07% | open: 4 runs stopped |
+| supply_tone, worst of 8 samples | 20% | 11.01% | 10.51% | 7.76% | met |
 | tia_pm_differential, deg | 55 | 92.8 | 94.8 | 106.0 | met |
 | tia_pm_common_mode, deg | 55 | 73.8 | 66.6 | 74.2 | met |
 | int_pm_differential, deg | 55 | 67.8 | 68.0 | 68.4 | met |
 | int_pm_common_mode, deg | 55 | 83.8 | 93.0 | 80.1 | met |
-| startup, us | 10 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
-| startup_before_search (own row), us | 1.0 | 0.49 | stopped | 0.60 | bench fixed after the run (design notes) |
+| startup, us | 10 | 0.49 | 0.42 | 0.60 | met |
+| startup_before_search (own row), us | 1.0 | 0.49 | 0.42 | 0.60 | met |
 | supply_current, mA | 2 | 1.12 | | | met |
 | model_agreement (model against transistors) | 10% | 2.52% | 3.49% | 5.77% | met |
 | ber_5mv (model, stretch) | 1e-3 | 2.9e-11 | 6.5e-14 | 2.6e-8 | reported |
-| signal_over_trim_step (model, own row), steps | 10 | 11.94 | 11.18 | 11.94 | met |
+| signal_over_trim_step (model, own row), steps | 10 | 11.93 | 11.18 | 11.94 | met |
 | logic_bench, failed checks | 0 | 0 | | | met |
 | logic_reset, outputs unknown | 0 | 0 | | | met |
 | flow_violations | 0 | 0 | | | met |
@@ -67,7 +66,7 @@ On a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make chain` | builds the netlists, the layouts and their extracted netlists, the logic library and the test signals, then runs the whole chain at the typical corner (the chain transient took 32 to 40 minutes in the runs behind these figures, with other runs sharing the machine) |
-| `make check` | builds everything, runs the unit tests and `signoff run` on signoff/squarer.toml, signoff/ota_tia.toml and signoff/macorel.toml (90.6 minutes on 8 cores in the run of ce45bec) |
+| `make check` | builds everything, runs the unit tests and `signoff run` on signoff/squarer.toml, signoff/ota_tia.toml and signoff/macorel.toml (93.2 minutes on 8 cores in the run of 1dee3ba) |
 
 `.ci/run` installs the Python packages, prints the pending list, calls `make check` and prints the
 wall time and the CPU time summed over every process.
