@@ -115,7 +115,7 @@ Second review
      - On matched devices the supply tone only reaches the common mode, so the supply row reads
        almost nothing; offsets turn it into a differential shift.
      - The supply tone is read after trim in the calibration bench, on its 8 mismatch samples at
-       every corner; the samples that ran in the sign-off run of dd2d3e2 read up to 11.6%.
+       every corner; all 24 read up to 11.01% in the sign-off run of 1dee3ba.
      - row supply_tone (calibration.supply_shift_pct), 8 samples at tt, slow and fast
    * - S3
      - serious
