@@ -350,8 +350,9 @@ Time step too small at a comparator decision
   iterate handed to that evaluation, read from ngspice's solution vector at the trap, holds node
   voltages from 1e5 to 5e8 V for a trial step of 301 ps from 7.064807 us. The chain of events is:
 
-  - the truncation control lets the step grow to 200 to 300 ps while the latch regenerates, because
-    the latch nodes carry less charge than chgtol (1e-14 C), so their charge error never limits it;
+  - the truncation control lets the step grow to 200 to 300 ps while the latch regenerates, most
+    likely because the latch nodes carry less charge than chgtol (1e-14 C), so their charge error
+    hardly limits it;
   - across such a step the Newton iterate diverges, and PSP, compiled through OSDI without voltage
     limiting, returns NaN at those voltages;
   - ngspice starts the retry of a rejected step from the last Newton iterate, which the OSDI devices
@@ -360,15 +361,14 @@ Time step too small at a comparator decision
   A near-metastable decision, which the calibration makes often near the null, is what keeps the
   latch regenerating long enough for the step to grow. The fix holds the step under 100 ps for the
   first 5 ns of each strobe: in the chain's netlist, XSPICE gates clocked by the logic's strobe
-  drive a bridge whose output ramps every 100 ps, and each ramp is a breakpoint. That adds about 8%
-  of time points to a calibration run, against about 45% for chgtol = 1e-15 and 100% for 1e-16,
-  which would hold every node of the chain. The deck of slow sample 7 runs through with the hold,
+  drive a bridge whose output ramps every 100 ps, and each ramp is a breakpoint. That adds about 9%
+  of time points to the tt calibration run (76416 against 70188), against 60% and 140% more
+  time points to the same point of the slow sample 7 deck for chgtol = 1e-15 and 1e-16, which hold
+  every node of the chain. The deck of slow sample 7 runs through with the hold,
   and in the tt calibration deck the longest step in the 5 ns after a strobe fell from 900 ps to
   53 ps while the run took 4% longer (800 s against 766 s, run side by side). In the sign-off run
   of 1dee3ba, the first with the hold, every run ended: 27 calibration runs, 3 chain runs and the
-  rest.
-  Lowering trtol or chgtol, or the 0.9 ns step limit, only makes the diverging step rarer. Whether
-  the stop of the start-up ramp below had the same NaN cause was not checked.
+  rest. Whether the stop of the start-up ramp below had the same NaN cause was not checked.
 
 Start-up ramp stopped at slow
   After vcm2 moved to the diode copy, the start-up bench's 100 us ramp stopped at slow with a time

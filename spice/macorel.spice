@@ -83,8 +83,8 @@ acontrol_out [cal_done_d bit_valid_d bit_out_d half_d trim5_d trim4_d trim3_d tr
 .model control d_cosim simulation="$ROOT/build/cosim/control.so" delay=1n
 
 * step hold after each strobe
-* The truncation control does not see the comparator's latch regenerate, because its nodes carry
-* less charge than chgtol. A step of 300 ps across a slow decision drove PSP's Newton iterate to
+* The truncation control hardly sees the comparator's latch regenerate, as its nodes carry less
+* charge than chgtol. A step of 300 ps across a slow decision drove PSP's Newton iterate to
 * NaN, and ngspice starts every shorter retry from that iterate, so the run stopped with a time step
 * too small. These gates put a breakpoint every 100 ps for the first 5 ns of each strobe.
 astrobe_late cmp_clk_d strobe_late step_hold_delay
