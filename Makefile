@@ -16,7 +16,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts extracted cosim cases tests check chain crossings votes plots clean
+.PHONY: all netlists layouts extracted cosim cases tests check chain crossings trim-spread votes plots clean
 
 all: netlists layouts extracted cosim cases
 
@@ -96,6 +96,14 @@ flow:
 # each block's shortest benches at the crossings of the ranges, outside CI; the datasheet records them
 crossings: all
 	signoff run crossings/crossings.toml
+
+# the spread of trim DAC bits 3 and 5 over mismatch samples at tt, drawn as separate unit devices
+# and as one device of as many fingers, outside CI; the design notes record it
+TRIM_SPREAD := spread/trim_spread.toml
+
+trim-spread:
+	signoff sim -j 2 --out $(BUILD)/trim_spread $(TRIM_SPREAD) trim_spread --corner tt
+	python3 -m measure.trim_spread $(TRIM_SPREAD) $(BUILD)/trim_spread/spec/trim_spread
 
 # the datasheet's figures, from the run folders of the last sign-off run (needs matplotlib), the
 # drawn cells from their GDS through KLayout's Python, and every leaf cell's schematic through
