@@ -53,7 +53,9 @@ Blocks
      - PMOS-input StrongARM, 2/0.26 um pair, NAND SR latch behind kit inverters
    * - trim_dac
      - xschem/trim_dac.sch
-     - 63 unit PMOS of 1/4 um plus a half unit, unit current iref / 50 (about 3.8 nA at tt)
+     - bit k is one PMOS of 2^k fingers of 1/4 um, which the kit's mismatch spreads as 2^k
+       separate units, and the half unit is two units in series. Unit current iref / 50 (about
+       3.8 nA at tt)
    * - bias
      - xschem/bias.sch
      - constant-gm core of 10 uA at tt with start-up; divider for vcm1; diode copy for vcm2; vg replica;

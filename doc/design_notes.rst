@@ -83,6 +83,55 @@ Kickback cancellation fired too early
   A fast clock_bar fell before the tail rose and caused 60 to 80 mV pin spikes. The long-channel
   clock inverter now drives both the tail and the cancel capacitors.
 
+Unit sources took most of the trim DAC's simulation
+  The trim DAC drew bit k as 2^k unit PMOS of 1/4 um, which with the reference, the half unit and
+  the switches made 80 of the chain's analog transistors, and PSP evaluations take most of a run's
+  time. Each bit is now one device of 2^k fingers of 1 um (w = 2^k um, ng = 2^k, l = 4 um), so
+  each finger keeps the unit's geometry, and the DAC holds 23 transistors. The kit's mismatch sigma
+  goes as 1/sqrt(m w l), so such a device spreads as 2^k independent units. `make trim-spread`
+  compares the two forms at tt on 30 fixed mismatch samples, with the drains held at the summing
+  nodes' 0.30 V and both forms on one copy of the DAC's reference, fed with the 188.25 nA that the
+  start-up bench reads at tt. The figures below are from the sources of commit f2a4108.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bit at tt, 30 samples
+       - Mean, nA
+       - Sigma, nA
+       - Sigma over mean
+     * - bit 3, 8 unit devices
+       - 30.304
+       - 0.420
+       - 1.39%
+     * - bit 3, one device of 8 fingers
+       - 30.325
+       - 0.357
+       - 1.18%
+     * - bit 5, 32 unit devices
+       - 121.196
+       - 0.865
+       - 0.71%
+     * - bit 5, one device of 32 fingers
+       - 121.174
+       - 1.013
+       - 0.84%
+
+  A sigma from 30 samples is itself uncertain by about 13%, and the forms differ by 15 to 17%, in
+  opposite directions for the two bits. 300 samples of the same deck (`signoff sim` with
+  `--samples 300`) read 1.280% against 1.275% for bit 3 and 0.797% against 0.810% for bit 5. Both
+  forms carry the reference's own spread, which is common to them. Taking it as that of 50 units
+  puts one unit's own spread at 3.4 to 3.5%. With the new drawing the stability and start-up
+  benches at tt read phase margins within 0.01 deg of the unit drawing, the same 3.787 nA unit
+  current and a settling time of 0.480 against 0.490 us. They took 19.7 and 69.6 s against 28.3 and
+  87.2 s, run back to back on this machine while other work shared its cores.
+
+Trim DAC ports reordered by a redraw
+  xschem writes a subcircuit's ports in the order of the pin symbols in the schematic file. The
+  first redrawn DAC placed iref, vdd and vss first, and every bench, which connects the DAC by
+  position, would have fed its outputs from the reference. The schematic keeps its pins in the file
+  in the order up, down, trim5 to trim0, half, iref, vdd and vss, as the .subckt line had them.
+
 Bias
 ----
 
