@@ -83,12 +83,17 @@ if {[catch {
         for {set k 0} {$k < 10} {incr k} {
             set device [lindex $fingers $k]
             set x [expr {($k - 4.5) * $pitch}]
+            # A dummy sits one pitch further out, on its own diffusion at the minimum Activ space
+            # from the row, so that its strips can go to vss with its gate and load no quad net.
             if {$device eq "dummy"} {
+                set side [expr {$k == 0 ? -1 : 1}]
+                set x [expr {$x + $side * $pitch}]
                 place dummy_${row}_$k $x [expr {$yc - 0.095}] sg13_lv_nmos w 3.5 l 0.13 nf 1 \
                     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
 
-                # its gate and both strips joined, so it conducts nothing
+                # gate and both strips to the guard ring
                 rect m1 [expr {$x - 0.385}] [expr {$yc - 2.05}] [expr {$x + 0.385}] [expr {$yc - 1.68}]
+                rect m1 [expr {$x + $side * 0.385}] [expr {$yc - 2.05}] [expr {$side * 3.6}] [expr {$yc - 1.68}]
                 continue
             }
             dict incr count $device
