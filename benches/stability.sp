@@ -1,6 +1,13 @@
 Macorel loop gains of both OTAs with their real loads
 .include ../spice/tia.spice
 .include ../spice/integrator.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/squarer.spice
+.include ../build/netlist/ota_tia.spice
+.include ../build/netlist/mixer.spice
+.include ../build/netlist/ota_int.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/trim_dac.spice
 
 vsupply vdd 0 {vdd}
 
@@ -28,6 +35,16 @@ xcomparator int_p int_n low decision decision_b vdd 0 comparator
 iint_p 0 sum_p 0
 iint_n 0 sum_n 0
 
+* With the mixer open the summing nodes have no DC path, and the trim DAC's current would charge them
+* to vdd in the operating point. In the hold state each is held at its integrating level through an
+* inductor that is open at the swept frequencies; the 1e15 ohm resistors leave it out in the other states.
+vhold_p hold_p 0 0
+vhold_n hold_n 0 0
+rhold_p hold_p hold_switch_p 1e15
+rhold_n hold_n hold_switch_n 1e15
+lhold_p hold_switch_p sum_p 1e9
+lhold_n hold_switch_n sum_n 1e9
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -38,6 +55,10 @@ let int_cm = (v(int_p) + v(int_n)) / 2
 wrdata stability_op.txt tia_cm int_cm
 let supply_value = v(vdd)
 set supply_text = $&supply_value
+let hold_p_value = v(sum_p)
+let hold_n_value = v(sum_n)
+set hold_p_text = $&hold_p_value
+set hold_n_text = $&hold_n_value
 
 * the TIA probes sit with + on the amplifier side, the integrator's with + on the feedback side
 
@@ -140,6 +161,47 @@ let loop = (ac11.voltage_ratio * current_ratio - 1) / (ac11.voltage_ratio + curr
 let loop_re = real(loop)
 let loop_im = imag(loop)
 wrdata stability_int_cm_reset.txt loop_re loop_im
+alter @i.xintegrator.i_inject_cm[acmag]=0
+
+* integrator holding, mixer open and reset released, as while the comparator strobes
+alter vreset dc=0
+alter ven dc=0
+alter vhold_p dc=$hold_p_text
+alter vhold_n dc=$hold_n_text
+alter rhold_p=1
+alter rhold_n=1
+op
+print v(sum_p) v(sum_n) v(int_p) v(int_n)
+alter @v.xintegrator.v_probe_p[acmag]=1
+alter @v.xintegrator.v_probe_n[acmag]=-1
+ac dec 20 100k 10g
+let voltage_ratio = -(v(sum_p) - v(sum_n)) / (v(xintegrator.ota_inp) - v(xintegrator.ota_inn))
+alter @v.xintegrator.v_probe_p[acmag]=0
+alter @v.xintegrator.v_probe_n[acmag]=0
+alter iint_p acmag=1
+alter iint_n acmag=-1
+ac dec 20 100k 10g
+let probe_current = (i(v.xintegrator.v_probe_p) - i(v.xintegrator.v_probe_n)) / 2
+let current_ratio = (1 - probe_current) / probe_current
+let loop = (ac13.voltage_ratio * current_ratio - 1) / (ac13.voltage_ratio + current_ratio + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata stability_int_dm_hold.txt loop_re loop_im
+alter iint_p acmag=0
+alter iint_n acmag=0
+
+alter @v.xintegrator.v_probe_cm[acmag]=1
+ac dec 20 100k 10g
+let voltage_ratio = -v(xintegrator.cmc_out) / v(xintegrator.cmc_in)
+alter @v.xintegrator.v_probe_cm[acmag]=0
+alter @i.xintegrator.i_inject_cm[acmag]=1
+ac dec 20 100k 10g
+let probe_current = i(v.xintegrator.v_probe_cm)
+let current_ratio = (1 - probe_current) / probe_current
+let loop = (ac15.voltage_ratio * current_ratio - 1) / (ac15.voltage_ratio + current_ratio + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata stability_int_cm_hold.txt loop_re loop_im
 alter @i.xintegrator.i_inject_cm[acmag]=0
 .endc
 .end

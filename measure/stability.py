@@ -2,6 +2,8 @@ import numpy as np
 
 from measure import waves
 
+INTEGRATOR_STATES = ("integrate", "reset", "hold")
+
 
 def phase_margin(frequency, loop):
     """Phase margin where a negative-feedback loop gain first falls through unity, or None.
@@ -46,8 +48,8 @@ def main():
     figures = {
         "tia_dm_deg": worse(loop_margin(folder, "tia_dm")),
         "tia_cm_deg": worse(loop_margin(folder, "tia_cm")),
-        "int_dm_deg": worse(loop_margin(folder, "int_dm_integrate"), loop_margin(folder, "int_dm_reset")),
-        "int_cm_deg": worse(loop_margin(folder, "int_cm_integrate"), loop_margin(folder, "int_cm_reset")),
+        "int_dm_deg": worse(*(loop_margin(folder, f"int_dm_{state}") for state in INTEGRATOR_STATES)),
+        "int_cm_deg": worse(*(loop_margin(folder, f"int_cm_{state}") for state in INTEGRATOR_STATES)),
     }
     levels = waves.read(folder / "stability_op.txt")
     print(f"stability: TIA output common mode {waves.column(levels, 'tia_cm')[0]:.4f} V, "

@@ -47,3 +47,52 @@ def test_worse_takes_the_smaller_margin_in_either_order():
     assert stability.worse(70.0, 60.0) == 60.0
     with pytest.raises(waves.MeasurementError):
         stability.worse(None, None)
+
+
+
+def write_loop(folder, name, loop, frequency):
+    rows = "\n".join(f"{f:.10e} {value.real:.10e} {value.imag:.10e}" for f, value in zip(frequency, loop))
+    (folder / f"stability_{name}.txt").write_text(f"frequency loop_re loop_im\n{rows}\n")
+
+
+def write_run(folder, worst):
+    """Two-pole loops for every state, worst[mode] with the lower second pole; the margins of each."""
+    frequency = np.logspace(3, 10, 1400)
+    for name in ("tia_dm", "tia_cm"):
+        write_loop(folder, name, two_pole(frequency, 1000.0, 1e4, 3e7), frequency)
+    margins = {}
+    for mode in ("dm", "cm"):
+        for state in stability.INTEGRATOR_STATES:
+            loop = two_pole(frequency, 1000.0, 1e4, 3e7 if state == worst.get(mode) else 1e8)
+            margins[mode, state] = stability.phase_margin(frequency, loop)
+            write_loop(folder, f"int_{mode}_{state}", loop, frequency)
+    (folder / "stability_op.txt").write_text("vdd tia_cm int_cm\n1.2 0.3 0.45\n")
+    return margins
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+STATES = stability.INTEGRATOR_STATES
+
+
+@pytest.mark.parametrize("dm_worst, cm_worst", [(STATES[n], STATES[n - 1]) for n in range(len(STATES))])
+def test_integrator_rows_take_the_worst_state(tmp_path, monkeypatch, capsys, dm_worst, cm_worst):
+    margins = write_run(tmp_path, {"dm": dm_worst, "cm": cm_worst})
+    assert margins["dm", dm_worst] < margins["dm", cm_worst] - 10
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stability.main() == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["int_dm_deg"] == pytest.approx(margins["dm", dm_worst], abs=1e-3)
+    assert printed["int_cm_deg"] == pytest.approx(margins["cm", cm_worst], abs=1e-3)
+
+
+@pytest.mark.parametrize("missing", [f"int_{mode}_{state}" for mode in ("dm", "cm") for state in STATES])
+def test_a_missing_state_fails(tmp_path, monkeypatch, missing):
+    write_run(tmp_path, {})
+    (tmp_path / f"stability_{missing}.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waves.MeasurementError, match=missing):
+        stability.main()
