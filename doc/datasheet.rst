@@ -301,7 +301,7 @@ Every figure here is from the sign-off run of commit 1dee3ba (`.ci/run` on a cle
 in which every run ended. "Transistors, extracted core" means transistors throughout, with the
 squarer and ota_tia from their extracted layouts and every other cell from its schematic; signoff
 labels these rows "schematic" because most cells of the benches are not drawn. Sample rows give the
-worst of the 8 mismatch samples at each corner.
+worst of the 8 mismatch samples at each corner. The phase margins are in Loop stability below.
 
 .. list-table::
    :header-rows: 1
@@ -378,30 +378,6 @@ worst of the 8 mismatch samples at each corner.
      - 1.04%
      - 0.83%
      - transistors, extracted core
-   * - TIA differential phase margin
-     - 55 deg
-     - 92.8
-     - 94.8
-     - 106.0
-     - transistors, extracted core
-   * - TIA common-mode phase margin
-     - 55 deg
-     - 73.8
-     - 66.6
-     - 74.2
-     - transistors, extracted core
-   * - integrator differential phase margin, worse state
-     - 55 deg
-     - 67.8
-     - 68.0
-     - 68.4
-     - transistors, extracted core
-   * - integrator common-mode phase margin, worse state
-     - 55 deg
-     - 83.8
-     - 93.0
-     - 80.1
-     - transistors, extracted core
    * - settling after a 1 us supply ramp, bias, one trim unit and both OTA levels
      - 10 us (1.0 us own row)
      - 0.49 us
@@ -464,19 +440,138 @@ worst of the 8 mismatch samples at each corner.
      - flow
 
 signoff/pending lists every open item. The plots are drawn by `make plots` from the run folders of
-the sign-off run of dd2d3e2, whose stability figures equal these and whose integrated signal
-differs from these by up to 2.3% (fast).
+the sign-off run of dd2d3e2, whose integrated signal differs from these by up to 2.3% (fast). Its
+stability plot predates the integrator's hold state.
 
 .. image:: plots/chain_tt.png
 
 .. image:: plots/stability_tt.png
+
+Loop stability
+--------------
+
+The stability bench (benches/stability.sp) breaks each loop at a zero-volt probe and reads its loop
+gain by Middlebrook's double injection, a voltage in series at the probe and then a current into its
+feedback side. The TIA's loops see the squarer, its capacitors and the 2 x 50 ohm source; the
+integrator's see RIN, the mixer, the trim DAC at mid code and the idle comparator. ota_int runs in
+each state of a bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - en
+     - int_rst
+     - Mixer
+   * - integrate
+     - high
+     - low
+     - closed
+   * - reset
+     - high
+     - high
+     - closed, as the logic keeps it
+   * - hold
+     - low
+     - low
+     - open, while the comparator strobes
+
+With the mixer open the summing nodes have no DC path, so for the hold state's operating point the
+bench holds each at its integrating level through an inductor that is open over the sweep; the trim
+DAC's current would otherwise charge them to vdd. The integrator's rows read the worst of its
+states, which is the hold state for both loops at every corner. The differential loop has no unity
+crossing in reset, where the reset switches short it.
+
+Every margin must be at least 55 deg. The figures come from `signoff sim signoff/macorel.toml
+stability --samples 0` at each corner, with the squarer and ota_tia extracted, and from `signoff
+run` of squarer.toml and ota_tia.toml, each with its own cell extracted. Every other cell is
+simulated from its schematic. All ran on the sources of commit 159cf9e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - State
+     - tt, deg
+     - slow, deg
+     - fast, deg
+     - Extracted
+   * - TIA differential
+     - 
+     - 92.8
+     - 94.8
+     - 106.0
+     - squarer and ota_tia
+   * - TIA differential
+     - 
+     - 95.8
+     - 98.0
+     - 107.6
+     - squarer (squarer.toml)
+   * - TIA differential
+     - 
+     - 92.9
+     - 94.8
+     - 106.1
+     - ota_tia (ota_tia.toml)
+   * - TIA common mode
+     - 
+     - 73.8
+     - 66.6
+     - 74.2
+     - squarer and ota_tia
+   * - TIA common mode
+     - 
+     - 73.7
+     - 66.5
+     - 74.2
+     - ota_tia (ota_tia.toml)
+   * - integrator differential
+     - integrate
+     - 67.8
+     - 68.0
+     - 68.4
+     - squarer and ota_tia
+   * - integrator differential
+     - reset
+     - no unity crossing
+     - no unity crossing
+     - no unity crossing
+     - squarer and ota_tia
+   * - integrator differential
+     - hold
+     - 61.1
+     - 61.0
+     - 61.9
+     - squarer and ota_tia
+   * - integrator common mode
+     - integrate
+     - 83.9
+     - 93.8
+     - 80.1
+     - squarer and ota_tia
+   * - integrator common mode
+     - reset
+     - 83.8
+     - 93.0
+     - 80.1
+     - squarer and ota_tia
+   * - integrator common mode
+     - hold
+     - 70.8
+     - 79.0
+     - 69.5
+     - squarer and ota_tia
 
 Crossings
 ---------
 
 `make crossings` runs the stability, start-up and nominal calibration benches once at the crossings
 of the specification's ranges, outside CI. The figures below are from its run at commit f3a3c60,
-with the squarer and ota_tia extracted; every row is met and no run stopped.
+with the squarer and ota_tia extracted; every row is met and no run stopped. The four phase-margin
+rows come from `signoff sim crossings/crossings.toml stability --samples 0` at each crossing on the
+sources of 159cf9e, and the integrator's rows read the worst of its three states, which is the hold
+state at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -492,7 +587,7 @@ with the squarer and ota_tia extracted; every row is met and no run stopped.
      - 94.8
      - 117.7
      - 95.9
-     - 103.0
+     - 103.1
    * - TIA common-mode phase margin, deg
      - 55
      - 66.6
@@ -501,16 +596,16 @@ with the squarer and ota_tia extracted; every row is met and no run stopped.
      - 79.8
    * - integrator differential phase margin, deg
      - 55
-     - 68.0
-     - 69.2
-     - 70.0
-     - 66.3
+     - 61.0
+     - 62.1
+     - 62.6
+     - 60.1
    * - integrator common-mode phase margin, deg
      - 55
-     - 93.0
-     - 83.1
-     - 93.0
-     - 83.1
+     - 79.0
+     - 72.2
+     - 82.1
+     - 71.0
    * - ramp end to settled bias and trim unit, us
      - 1.0
      - 0.42
@@ -655,7 +750,9 @@ Layout
 
 The squarer and ota_tia are drawn by Magic scripts in layout/, which `make layouts` runs. Both
 pass the kit's DRC deck with no error and match their schematics in LVS; density and antenna rules
-are not run. The figures come from the sign-off run of ce45bec.
+are not run. Each row of the squarer's quad ends in a dummy on its own diffusion, with gate, source
+and drain on vss. The squarer's figures come from the sign-off run of squarer.toml at 159cf9e,
+ota_tia's from the sign-off run of ce45bec.
 
 .. list-table::
    :header-rows: 1
@@ -668,8 +765,8 @@ are not run. The figures come from the sign-off run of ce45bec.
    * - squarer
      - 122.4 x 81.6 um
      - 9987.8 um2
-     - 195 fF in 60 capacitors
-     - 42, joined into 13 (the 11 of the schematic and 2 dummies tied to the outputs)
+     - 196 fF in 60 capacitors
+     - 42, joined into 11 (the schematic's 11; the 4 dummies, all on vss, are dropped)
    * - ota_tia
      - 83.95 x 87.36 um
      - 7333.9 um2

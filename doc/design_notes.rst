@@ -63,6 +63,15 @@ Trim DAC current pushed the summing nodes to vdd
   through the reset cycle and while reset is held, when the integrator is shorted anyway, so RIN
   returns the current. Only the 25 ns hold cycle leaves the nodes open.
 
+No loop in the stability bench's hold state
+  The first run of the hold state, mixer open and reset released, read no unity crossing in either
+  loop of ota_int: in the operating point the trim DAC's current charged the summing nodes to vdd
+  and the outputs fell to 44 mV, as in the note above. In the circuit the hold lasts one clk cycle
+  and the nodes keep their integrating level. The bench now holds each summing node at its
+  integrating level through a 1 GH inductor, which a resistor of 1e15 ohm leaves out of the other
+  states. At tt the hold state's outputs sit within 0.1 mV of the integrating ones, the integrating
+  and reset margins read the same to 1e-5 deg, and a 1e12 H inductor gives the same hold margins.
+
 Mixer kick at the strobe
   Opening the mixer kicks the integrator output by about 8 mV differential for about 3 ns, and the
   comparator strobed on the same edge. The strobe now comes from a falling-edge flip-flop, half a
@@ -170,6 +179,21 @@ Unequal coupling to the squarer's outputs
 Dummies counted as devices
   signoff drops a dummy only when its gate, source and drain are on one net, so every dummy's gate
   is tied to its diffusion.
+
+Dummies on the squarer's outputs
+  Each dummy of the squarer shared its inner strip with the end finger of its row, so tying its gate
+  to its diffusion put the whole dummy on outp or outn, where its gate and junction capacitance
+  loaded the TIA's inputs. Each dummy now sits one pitch further out on its own diffusion, 0.21 um
+  from the row (the minimum Activ space), with gate, source and drain on vss through the guard ring,
+  and the joined netlist drops it. The TIA's differential margin on the extracted squarer moved from
+  95.81 to 95.83 deg at tt.
+
+Floating nets of the extractions
+  The two floating nets of the squarer's extraction are the bodies of Rgate_p and Rgate_n. Magic
+  gives a resistor's body a node of its own, which holds the body's wiring capacitance and no device
+  terminal, and signoff ties it to ground through 1e15 ohm. ota_tia's extraction holds the same two
+  for its rppd resistors. No layout change joins a body to a terminal, and the kit's resistor models
+  already carry the body's capacitance to the substrate.
 
 Extracted core three times slower
   Magic extracts one device per finger, so ota_tia came out as 674 devices against 33 and one AC

@@ -33,7 +33,8 @@ def chain(folder):
 
 def stability(folder):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    for name in ("tia_dm", "tia_cm", "int_dm_integrate", "int_cm_integrate", "int_cm_reset"):
+    for name in ("tia_dm", "tia_cm", "int_dm_integrate", "int_dm_hold", "int_cm_integrate", "int_cm_reset",
+                 "int_cm_hold"):
         data = waves.read(folder / "stability" / "tt" / f"stability_{name}.txt")
         loop = data["loop_re"] + 1j * data["loop_im"]
         axes[0].semilogx(data["frequency"], 20 * np.log10(np.abs(loop)), label=name, linewidth=0.8)

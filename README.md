@@ -21,8 +21,9 @@ control logic nulls the chain's offset through a 6-bit current trim DAC.
 Every figure below is from the sign-off run of commit 1dee3ba (`.ci/run` on a clean clone, 8
 cores), in which every run ended. Transistor rows run the squarer and ota_tia from their extracted
 layouts and every other cell from its schematic; signoff labels them "schematic" because most of the
-cells are not drawn. Sample rows give the worst of the 8 mismatch samples at each corner. The full
-table, with each row's view, is in doc/datasheet.rst.
+cells are not drawn. Sample rows give the worst of the 8 mismatch samples at each corner. The four
+phase-margin rows come from the stability runs of commit 159cf9e, which added the integrator's hold
+state. The full table, with each row's view, is in doc/datasheet.rst.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -35,8 +36,8 @@ table, with each row's view, is in doc/datasheet.rst.
 | supply_tone, worst of 8 samples | 20% | 11.01% | 10.51% | 7.76% | met |
 | tia_pm_differential, deg | 55 | 92.8 | 94.8 | 106.0 | met |
 | tia_pm_common_mode, deg | 55 | 73.8 | 66.6 | 74.2 | met |
-| int_pm_differential, deg | 55 | 67.8 | 68.0 | 68.4 | met |
-| int_pm_common_mode, deg | 55 | 83.8 | 93.0 | 80.1 | met |
+| int_pm_differential, worst of three states, deg | 55 | 61.1 | 61.0 | 61.9 | met |
+| int_pm_common_mode, worst of three states, deg | 55 | 70.8 | 79.0 | 69.5 | met |
 | startup, us | 10 | 0.49 | 0.42 | 0.60 | met |
 | startup_before_search (own row), us | 1.0 | 0.49 | 0.42 | 0.60 | met |
 | supply_current, mA | 2 | 1.12 | | | met |
