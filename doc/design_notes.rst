@@ -71,6 +71,9 @@ No loop in the stability bench's hold state
   integrating level through a 1 GH inductor, which a resistor of 1e15 ohm leaves out of the other
   states. At tt the hold state's outputs sit within 0.1 mV of the integrating ones, the integrating
   and reset margins read the same to 1e-5 deg, and a 1e12 H inductor gives the same hold margins.
+  The measurement had dropped the hold state as a state without a loop and read the integrating
+  margin; it now fails on any loop that stays below unity, except the differential one in reset,
+  which the reset switches short.
 
 Mixer kick at the strobe
   Opening the mixer kicks the integrator output by about 8 mV differential for about 3 ns, and the

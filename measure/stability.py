@@ -4,6 +4,10 @@ from measure import waves
 
 INTEGRATOR_STATES = ("integrate", "reset", "hold")
 
+# The reset switches short the integrator's differential loop, so only there may a loop stay below
+# unity; anywhere else that means a lost operating point, which must fail rather than drop the state.
+OPEN_LOOPS = {"int_dm_reset"}
+
 
 def phase_margin(frequency, loop):
     """Phase margin where a negative-feedback loop gain first falls through unity, or None.
@@ -33,6 +37,8 @@ def loop_margin(folder, name):
     margin = phase_margin(waves.column(data, "frequency"), loop)
     text = "no unity crossing" if margin is None else f"{margin:.1f} deg"
     print(f"stability: {name} loop gain {abs(loop[0]):.3g} at {data['frequency'][0]:.3g} Hz, margin {text}")
+    if margin is None and name not in OPEN_LOOPS:
+        raise waves.MeasurementError(f"the {name} loop gain never crosses unity")
     return margin
 
 

@@ -55,15 +55,17 @@ def write_loop(folder, name, loop, frequency):
     (folder / f"stability_{name}.txt").write_text(f"frequency loop_re loop_im\n{rows}\n")
 
 
-def write_run(folder, worst):
-    """Two-pole loops for every state, worst[mode] with the lower second pole; the margins of each."""
+def write_run(folder, worst, below=()):
+    """Two-pole loops for every state, worst[mode] with the lower second pole and the loops named in
+    below under unity throughout; the margins of each."""
     frequency = np.logspace(3, 10, 1400)
     for name in ("tia_dm", "tia_cm"):
         write_loop(folder, name, two_pole(frequency, 1000.0, 1e4, 3e7), frequency)
     margins = {}
     for mode in ("dm", "cm"):
         for state in stability.INTEGRATOR_STATES:
-            loop = two_pole(frequency, 1000.0, 1e4, 3e7 if state == worst.get(mode) else 1e8)
+            gain = 0.5 if f"int_{mode}_{state}" in below else 1000.0
+            loop = two_pole(frequency, gain, 1e4, 3e7 if state == worst.get(mode) else 1e8)
             margins[mode, state] = stability.phase_margin(frequency, loop)
             write_loop(folder, f"int_{mode}_{state}", loop, frequency)
     (folder / "stability_op.txt").write_text("vdd tia_cm int_cm\n1.2 0.3 0.45\n")
@@ -95,4 +97,21 @@ def test_a_missing_state_fails(tmp_path, monkeypatch, missing):
     (tmp_path / f"stability_{missing}.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waves.MeasurementError, match=missing):
+        stability.main()
+
+
+def test_the_shorted_loop_in_reset_may_stay_below_unity(tmp_path, monkeypatch, capsys):
+    margins = write_run(tmp_path, {"dm": "hold"}, below={"int_dm_reset"})
+    assert margins["dm", "reset"] is None
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stability.main() == 0
+    assert figures(capsys.readouterr().out)["int_dm_deg"] == pytest.approx(margins["dm", "hold"], abs=1e-3)
+
+
+@pytest.mark.parametrize("lost", [f"int_{mode}_{state}" for mode in ("dm", "cm") for state in STATES
+                                  if f"int_{mode}_{state}" not in stability.OPEN_LOOPS])
+def test_any_other_loop_below_unity_fails(tmp_path, monkeypatch, lost):
+    write_run(tmp_path, {}, below={lost})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waves.MeasurementError, match=lost):
         stability.main()
