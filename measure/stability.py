@@ -2,6 +2,12 @@ import numpy as np
 
 from measure import waves
 
+INTEGRATOR_STATES = ("integrate", "reset", "hold")
+
+# The reset switches short the integrator's differential loop, so only there may a loop stay below
+# unity; anywhere else that means a lost operating point, which must fail rather than drop the state.
+OPEN_LOOPS = {"int_dm_reset"}
+
 
 def phase_margin(frequency, loop):
     """Phase margin where a negative-feedback loop gain first falls through unity, or None.
@@ -31,6 +37,8 @@ def loop_margin(folder, name):
     margin = phase_margin(waves.column(data, "frequency"), loop)
     text = "no unity crossing" if margin is None else f"{margin:.1f} deg"
     print(f"stability: {name} loop gain {abs(loop[0]):.3g} at {data['frequency'][0]:.3g} Hz, margin {text}")
+    if margin is None and name not in OPEN_LOOPS:
+        raise waves.MeasurementError(f"the {name} loop gain never crosses unity")
     return margin
 
 
@@ -46,8 +54,8 @@ def main():
     figures = {
         "tia_dm_deg": worse(loop_margin(folder, "tia_dm")),
         "tia_cm_deg": worse(loop_margin(folder, "tia_cm")),
-        "int_dm_deg": worse(loop_margin(folder, "int_dm_integrate"), loop_margin(folder, "int_dm_reset")),
-        "int_cm_deg": worse(loop_margin(folder, "int_cm_integrate"), loop_margin(folder, "int_cm_reset")),
+        "int_dm_deg": worse(*(loop_margin(folder, f"int_dm_{state}") for state in INTEGRATOR_STATES)),
+        "int_cm_deg": worse(*(loop_margin(folder, f"int_cm_{state}") for state in INTEGRATOR_STATES)),
     }
     levels = waves.read(folder / "stability_op.txt")
     print(f"stability: TIA output common mode {waves.column(levels, 'tia_cm')[0]:.4f} V, "
