@@ -10,24 +10,38 @@ RESET_TEST = pathlib.Path("tb/reset_test.sv")
 LOGIC_BENCH = pathlib.Path("tb/logic_bench.sv")
 MODEL = pathlib.Path("model")
 FIGURE = re.compile(r"(\w+) = (\S+)")
+WHOLE = re.compile(r"\d+")
+DECIMAL = re.compile(r"\d+(?:\.\d+)?")
+CALIBRATION_LENGTHS = ("shortest_cal_bits", "longest_cal_bits")
 
 
-def figures(output, names):
-    """Whole-number figures that a testbench printed as name = value, each exactly once."""
+def figures(output, names, decimal=False):
+    """Figures that a testbench printed as name = value, each exactly once.
+
+    They are whole numbers unless decimal is set, and never negative.
+    """
     found = {}
     for line in output.splitlines():
         match = FIGURE.fullmatch(line.strip())
         if not match or match[1] not in names:
             continue
-        if not match[2].isdigit():
+        if not (DECIMAL if decimal else WHOLE).fullmatch(match[2]):
             raise waves.MeasurementError(f"unreadable figure line: {line!r}")
         if match[1] in found:
             raise waves.MeasurementError(f"{match[1]} is printed twice")
-        found[match[1]] = int(match[2])
+        found[match[1]] = float(match[2]) if decimal else int(match[2])
     missing = [name for name in names if name not in found]
     if missing:
         raise waves.MeasurementError(f"the testbench printed no {', '.join(missing)}")
     return found
+
+
+def calibration_lengths(output):
+    """Shortest and longest reset release to cal_done of the logic bench's calibrations, bit periods."""
+    lengths = figures(output, CALIBRATION_LENGTHS, decimal=True)
+    if not 0 < lengths["shortest_cal_bits"] <= lengths["longest_cal_bits"]:
+        raise waves.MeasurementError("the logic bench timed no calibration")
+    return lengths
 
 
 def simulate(top, sources, folder):
@@ -68,10 +82,11 @@ def main():
     bench = figures(bench_output, ("checks", "failures"))
     if bench["checks"] == 0:
         raise waves.MeasurementError("the logic bench made no check")
+    lengths = calibration_lengths(bench_output)
 
     echo(reset_output)
     echo(bench_output)
-    waves.report({**reset, **bench})
+    waves.report({**reset, **bench, **lengths})
     return 0
 
 

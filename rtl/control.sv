@@ -1,6 +1,6 @@
 module control #(
     parameter int WAIT_BITS = 2,
-    // votes of each search step, four bits a step, the step that decides trim[0] lowest
+    // most votes of each search step, four bits a step, the step that decides trim[0] lowest
     parameter logic [23:0] VOTES = 24'h333335
 ) (
     input  logic       clk,
@@ -22,7 +22,7 @@ module control #(
     localparam logic [4:0] LAST_CYCLE = 5'd19;
     localparam logic [4:0] STROBE_CYCLE = 5'd18;
 
-    typedef enum logic [1:0] {WAIT, SEARCH, FINISH, RUN} state_t;
+    typedef enum logic [1:0] {WAIT, SEARCH, FINISH} state_t;
 
     function automatic int most_votes();
         int most = 1;
@@ -60,6 +60,7 @@ module control #(
     logic [4:0] next_cycle;
     logic       bit_end;
     logic       boundary;
+    logic       decided;
 
     // sync is sampled one clk before the bit boundary and loads the reset cycle, so the
     // integrator is always cleared before cycle 0 whatever the free-running frame held
@@ -74,17 +75,20 @@ module control #(
 
     // The mixer stays closed through the reset cycle and while reset is held: the integrator is
     // shorted then, and the closed mixer is the only return for the trim DAC's common-mode current.
+    // decided marks a reset cycle that follows a strobe, and a bit that ends at a sync is dropped.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             cycle   <= LAST_CYCLE;
             lo      <= 1'b0;
             en      <= 1'b1;
             int_rst <= 1'b1;
+            decided <= 1'b0;
         end else begin
             cycle   <= next_cycle;
             lo      <= !next_cycle[0];
             en      <= (next_cycle != STROBE_CYCLE);
             int_rst <= (next_cycle == LAST_CYCLE);
+            decided <= bit_end;
         end
 
     // The comparator strobes half a clk into the hold cycle, once the mixer's opening kick has
@@ -93,23 +97,29 @@ module control #(
         if (!reset_n) cmp_clk <= 1'b0;
         else          cmp_clk <= (cycle == STROBE_CYCLE);
 
-    // trim search
+    // The decision is read on the falling edge that releases the comparator, a whole clk after
+    // the strobe, which leaves a slow decision near the trip point time to resolve. The SR latch
+    // behind the comparator holds the decision through its reset. Trim and half change on the same
+    // edge, inside the reset cycle, so that no integration starts on a moving trim current.
     state_t                state;
     logic [WAIT_WIDTH-1:0] wait_count;
     logic [2:0]            step;
     logic [VOTE_WIDTH-1:0] vote_count;
     logic [VOTE_WIDTH-1:0] high_votes;
     logic [VOTE_WIDTH-1:0] high_total;
+    logic [VOTE_WIDTH-1:0] low_total;
     logic [3:0]            step_votes;
-    logic                  last_vote;
     logic                  majority_high;
+    logic                  majority_low;
 
+    // a step ends as soon as either side holds a majority of its votes
     assign high_total    = high_votes + VOTE_WIDTH'(decision);
+    assign low_total     = vote_count + VOTE_WIDTH'(1) - high_total;
     assign step_votes    = VOTES[4 * step +: 4];
-    assign last_vote     = (int'(vote_count) == int'(step_votes) - 1);
     assign majority_high = (2 * int'(high_total) > int'(step_votes));
+    assign majority_low  = (2 * int'(low_total) > int'(step_votes));
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             state      <= WAIT;
             wait_count <= '0;
@@ -118,54 +128,53 @@ module control #(
             high_votes <= '0;
             trim       <= 6'b100000;
             half       <= 1'b1;
-            cal        <= 1'b1;
-            cal_done   <= 1'b0;
-        end else begin
+        end else if (decided) begin
             case (state)
-                WAIT:
-                    if (bit_end) begin
-                        wait_count <= wait_count + 1'b1;
-                        if (int'(wait_count) == WAIT_BITS - 1) state <= SEARCH;
-                    end
+                WAIT: begin
+                    wait_count <= wait_count + 1'b1;
+                    if (int'(wait_count) == WAIT_BITS - 1) state <= SEARCH;
+                end
 
                 SEARCH:
-                    if (bit_end) begin
-                        if (last_vote) begin
-                            vote_count <= '0;
-                            high_votes <= '0;
-                            if (majority_high) trim[step] <= 1'b0;
-                            if (step == 0) begin
-                                half  <= 1'b0;
-                                state <= FINISH;
-                            end else begin
-                                trim[step - 3'd1] <= 1'b1;
-                                step <= step - 3'd1;
-                            end
+                    if (majority_high || majority_low) begin
+                        vote_count <= '0;
+                        high_votes <= '0;
+                        if (majority_high) trim[step] <= 1'b0;
+                        if (step == 0) begin
+                            half  <= 1'b0;
+                            state <= FINISH;
                         end else begin
-                            vote_count <= vote_count + 1'b1;
-                            high_votes <= high_total;
+                            trim[step - 3'd1] <= 1'b1;
+                            step <= step - 3'd1;
                         end
-                    end
-
-                FINISH:
-                    if (boundary) begin
-                        cal      <= 1'b0;
-                        cal_done <= 1'b1;
-                        state    <= RUN;
+                    end else begin
+                        vote_count <= vote_count + 1'b1;
+                        high_votes <= high_total;
                     end
 
                 default: ;
             endcase
         end
 
-    // decided bits
+    // cal falls and cal_done rises on the bit boundary after the last search step
     always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            cal      <= 1'b1;
+            cal_done <= 1'b0;
+        end else if (state == FINISH && boundary) begin
+            cal      <= 1'b0;
+            cal_done <= 1'b1;
+        end
+
+    // Decided bits leave on the same falling edge, so bit_valid is high across the rising edge
+    // that starts the next bit.
+    always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             bit_out   <= 1'b0;
             bit_valid <= 1'b0;
         end else begin
-            bit_valid <= bit_end && cal_done;
-            if (bit_end && cal_done) bit_out <= decision;
+            bit_valid <= decided && cal_done;
+            if (decided && cal_done) bit_out <= decision;
         end
 
 endmodule

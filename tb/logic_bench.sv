@@ -11,6 +11,9 @@ module logic_bench;
     localparam int  PATTERN_BITS = 8;
     localparam real PUSH_V = 1.0;
     localparam int  PRINTED_FAILURES = 30;
+    localparam int  NOISY_CALIBRATIONS = 24;
+    localparam int  WRONG_PER_MILLE = 300;
+    localparam int  MOST_VOTES = 15;
 
     // rising clk edges fall on the zero crossings of the model's 20 MHz product
     logic       clk = 1'b1;
@@ -33,6 +36,12 @@ module logic_bench;
     logic       watching = 1'b0;
     int         failures = 0;
     int         checks = 0;
+
+    // votes the bench forces, +1 high, -1 low and 0 left to the model, by step and vote
+    int         vote_plan [6][MOST_VOTES];
+    int         noise_seed = 17;
+    real        shortest_bits = 1.0e9;
+    real        longest_bits = 0.0;
 
     control dut (.*);
 
@@ -71,19 +80,22 @@ module logic_bench;
         do @(posedge clk); while (edge_index() % BIT_CYCLES != cycle);
     endtask
 
-    // rules that hold in every state once reset has been applied
-    always @(negedge clk)
+    // rules that hold in every state once reset has been applied, a quarter clk after each edge
+    always @(clk) begin
+        #(CLK_PERIOD / 4);
         if (watching) begin
             if (bit_valid && !cal_done) fail("bit_valid before cal_done");
             if (cal !== !cal_done) fail("cal and cal_done disagree");
             if (cal_done && half) fail("half unit on after calibration");
         end
+    end
 
     always @(trim)
         if (watching && rst_n && cal_done) fail("trim moved after calibration");
 
     task automatic wait_cal_done(input string name, input real released);
-        bit timed_out = 1'b0;
+        bit  timed_out = 1'b0;
+        real bits;
 
         fork
             @(posedge cal_done);
@@ -98,8 +110,11 @@ module logic_bench;
         if (!timed_out) begin
             #1;
             check(!cal && !half && lo && !int_rst, $sformatf("%s: cal_done rises on a bit boundary", name));
+            bits = ($realtime - 1 - released) / BIT_PERIOD;
+            if (bits < shortest_bits) shortest_bits = bits;
+            if (bits > longest_bits) longest_bits = bits;
             $display("%s: offset %0.3f V, code %0d, cal_done %0.2f bit periods after the release",
-                     name, offset, trim, ($realtime - 1 - released) / BIT_PERIOD);
+                     name, offset, trim, bits);
         end
     endtask
 
@@ -118,12 +133,13 @@ module logic_bench;
         wait_cal_done(name, released);
     endtask
 
+    // the copy's decision is read where the logic reads its own, as the comparator is released
     task automatic reference_decide(input logic [5:0] code, output logic decided);
         @(posedge int_rst);
         reference_trim = code;
         reference_half = 1'b1;
         @(posedge cmp_clk);
-        #(CLK_PERIOD / 2) decided = reference_decision;
+        @(negedge cmp_clk) decided = reference_decision;
     endtask
 
     // The search ran with the half unit on, so its code is the one nearest the null when the copy
@@ -162,15 +178,17 @@ module logic_bench;
         end
     endtask
 
+    // A receiver samples bit_out and bit_valid on the rising edges; each bit is read on the edge
+    // that starts the next one.
     task automatic check_bits(input string name);
         int pulses = 0;
 
         for (int bit_index = 0; bit_index < PATTERN_BITS; bit_index++) begin
             repeat (BIT_CYCLES - 1) begin
-                @(negedge clk);
+                @(posedge clk);
                 pulses += bit_valid;
             end
-            @(negedge clk);
+            @(posedge clk);
             pulses += bit_valid;
             check(bit_valid && bit_out === PATTERN[PATTERN_BITS - 1 - bit_index],
                   $sformatf("%s: bit %0d of the pattern", name, bit_index));
@@ -203,23 +221,116 @@ module logic_bench;
         data = 1'b0;
     endtask
 
+    function automatic int step_votes(input int step);
+        return dut.VOTES[4 * step +: 4];
+    endfunction
+
+    // The vote at which a step's majority is first decided, or 0 where the plan leaves a vote to
+    // the model.
+    function automatic int decided_at(input int step);
+        int high = 0;
+        int low = 0;
+
+        for (int vote = 0; vote < step_votes(step); vote++) begin
+            if (vote_plan[step][vote] == 0) return 0;
+            if (vote_plan[step][vote] > 0) high++;
+            else low++;
+            if (2 * high > step_votes(step) || 2 * low > step_votes(step)) return vote + 1;
+        end
+        return 0;
+    endfunction
+
+    // the code of a majority over every vote of each step, where every vote is forced
+    function automatic logic [5:0] full_count_code();
+        logic [5:0] code;
+        int high;
+
+        for (int step = 0; step < 6; step++) begin
+            high = 0;
+            for (int vote = 0; vote < step_votes(step); vote++) high += (vote_plan[step][vote] > 0);
+            code[step] = !(2 * high > step_votes(step));
+        end
+        return code;
+    endfunction
+
+    task automatic clear_plan();
+        for (int step = 0; step < 6; step++)
+            for (int vote = 0; vote < MOST_VOTES; vote++) vote_plan[step][vote] = 0;
+    endtask
+
     // One vote of each step is pushed high and one low, at positions that move from step to step,
     // so only a majority of the votes gives the unpushed answer.
-    task automatic push_votes();
-        int votes;
+    task automatic plan_pushed_votes();
+        clear_plan();
+        for (int step = 0; step < 6; step++) begin
+            vote_plan[step][step % 3] = 1;
+            vote_plan[step][(step + 1) % 3] = -1;
+        end
+    endtask
+
+    // Every vote is forced, right for a drawn target code with a chance of being wrong; a high
+    // decision clears the step's bit.
+    task automatic plan_noisy_votes(input int wrong_per_mille);
+        logic [5:0] target;
+        int right;
+
+        clear_plan();
+        target = 6'($dist_uniform(noise_seed, 0, 63));
+        for (int step = 0; step < 6; step++) begin
+            right = target[step] ? -1 : 1;
+            for (int vote = 0; vote < step_votes(step); vote++)
+                vote_plan[step][vote] = $dist_uniform(noise_seed, 0, 999) < wrong_per_mille ? -right : right;
+        end
+    endtask
+
+    // votes that alternate until the last, so every step takes its whole count, even steps
+    // deciding high and odd steps low
+    task automatic plan_split_votes();
+        clear_plan();
+        for (int step = 0; step < 6; step++)
+            for (int vote = 0; vote < step_votes(step); vote++)
+                vote_plan[step][vote] = (vote + step) % 2 ? -1 : 1;
+    endtask
+
+    // Pushes the planned votes from the start of each hold cycle to the release of the comparator,
+    // and follows the logic from step to step: a step has ended once trim or half has moved.
+    task automatic feed_votes(input string name);
+        logic [5:0] code_before;
+        logic       half_before;
+        bit         ended;
+        int         used;
 
         @(posedge rst_n);
         repeat (dut.WAIT_BITS) @(negedge cmp_clk);
         for (int step = 5; step >= 0; step--) begin
-            votes = dut.VOTES[4 * step +: 4];
-            for (int vote = 0; vote < votes; vote++) begin
+            ended = 1'b0;
+            used = 0;
+            while (!ended && used < step_votes(step)) begin
                 @(negedge en);
-                if (vote == step % 3) vote_push = PUSH_V;
-                else if (vote == (step + 1) % 3) vote_push = -PUSH_V;
+                vote_push = vote_plan[step][used] * PUSH_V;
+                code_before = trim;
+                half_before = half;
                 @(negedge cmp_clk);
                 vote_push = 0.0;
+                #1;
+                used++;
+                ended = trim !== code_before || half !== half_before;
             end
+            check(ended, $sformatf("%s: step %0d ends within its %0d votes", name, step, step_votes(step)));
+            if (decided_at(step) != 0)
+                check(used == decided_at(step),
+                      $sformatf("%s: step %0d ends after %0d votes, its majority after %0d", name, step, used,
+                                decided_at(step)));
         end
+    endtask
+
+    task automatic forced_calibration(input string name, input int release_cycle);
+        fork
+            calibrate(name, 0.0, release_cycle);
+            feed_votes(name);
+        join
+        check(trim === full_count_code(),
+              $sformatf("%s: code %0d, the full count gives %0d", name, trim, full_count_code()));
     endtask
 
     initial begin
@@ -260,11 +371,25 @@ module logic_bench;
         check_code("offset -0.60");
 
         // majority of votes
+        plan_pushed_votes();
         fork
             calibrate("pushed votes", 0.12, 2);
-            push_votes();
+            feed_votes("pushed votes");
         join
         check_code("pushed votes");
+
+        // every vote agreeing, and every step split until its last vote
+        plan_noisy_votes(0);
+        forced_calibration("agreeing votes", 5);
+        plan_split_votes();
+        forced_calibration("split votes", 12);
+
+        // noisy votes from a fixed seed, the logic's code against the full count
+        for (int calibration = 0; calibration < NOISY_CALIBRATIONS; calibration++) begin
+            plan_noisy_votes(WRONG_PER_MILLE);
+            forced_calibration($sformatf("noisy votes %0d", calibration),
+                               $dist_uniform(noise_seed, 0, BIT_CYCLES - 1));
+        end
 
         // reset in the middle of the search, then a search from another offset
         begin
@@ -288,6 +413,8 @@ module logic_bench;
             check_code("reset in the search");
         end
 
+        $display("shortest_cal_bits = %0.3f", shortest_bits);
+        $display("longest_cal_bits = %0.3f", longest_bits);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -2,8 +2,10 @@ import pytest
 
 from measure import logic, waves
 
-BENCH_OUTPUT = """offset +0.60: offset 0.600 V, code 0, cal_done 22.14 bit periods after the release
+BENCH_OUTPUT = """offset +0.60: offset 0.600 V, code 0, cal_done 15.13 bit periods after the release
 failed at 1234.5 ns: misframed 0: bit 3 of the pattern
+shortest_cal_bits = 15.135
+longest_cal_bits = 22.135
 checks = 551
 failures = 1
 tb/logic_bench.sv:289: $finish called at 159500000 (1ps)
@@ -28,6 +30,30 @@ def test_missing_figure_fails():
 def test_garbled_figure_fails(garble):
     with pytest.raises(waves.MeasurementError):
         logic.figures(BENCH_OUTPUT.replace("failures = 1", garble), ("checks", "failures"))
+
+
+def test_calibration_lengths_are_read_as_printed():
+    assert logic.calibration_lengths(BENCH_OUTPUT) == {"shortest_cal_bits": 15.135, "longest_cal_bits": 22.135}
+
+
+def test_missing_calibration_length_fails():
+    with pytest.raises(waves.MeasurementError):
+        logic.calibration_lengths(BENCH_OUTPUT.replace("longest_cal_bits = 22.135\n", ""))
+
+
+@pytest.mark.parametrize("garble", ["longest_cal_bits = 22.1.35", "longest_cal_bits = nan",
+                                    "longest_cal_bits = -22.135", "longest_cal_bits = 22,135"])
+def test_garbled_calibration_length_fails(garble):
+    with pytest.raises(waves.MeasurementError):
+        logic.calibration_lengths(BENCH_OUTPUT.replace("longest_cal_bits = 22.135", garble))
+
+
+def test_bench_that_timed_no_calibration_fails():
+    # the bench's starting values, which no calibration replaced
+    output = BENCH_OUTPUT.replace("shortest_cal_bits = 15.135", "shortest_cal_bits = 1000000000.000")
+    output = output.replace("longest_cal_bits = 22.135", "longest_cal_bits = 0.000")
+    with pytest.raises(waves.MeasurementError):
+        logic.calibration_lengths(output)
 
 
 def test_figure_printed_twice_fails():

@@ -48,7 +48,8 @@ def test_calibration_nulls_an_offset(tmp_path):
     voltage, code, done = model_calibration.calibrate(tmp_path, PARAMETERS, 0.05, 1.0, 0.0, 1)
     assert abs(voltage) < 0.5 * 2 * 4e-9 * 462.5e-9 / 0.2e-12 * 1.05
     assert code < 31
-    assert done == pytest.approx(22.1, abs=0.1)
+    # noiseless votes agree, so every step ends on its first majority
+    assert done == pytest.approx(15.1, abs=0.1)
     voltage, code, _ = model_calibration.calibrate(tmp_path, PARAMETERS, -0.05, 1.0, 0.0, 1)
     assert code > 32
 
