@@ -115,7 +115,8 @@ Ports
      - decided bit, valid from one bit_valid pulse to the next
    * - bit_valid
      - out
-     - one-clk pulse when bit_out is updated
+     - one-clk pulse from the falling clk edge that updates bit_out, across the rising edge that
+       starts the next bit
    * - cal_done
      - out
      - high once the trim search has finished
@@ -154,10 +155,17 @@ A bit lasts 20 clk cycles (500 ns). The logic drives the analog blocks through k
      - 1
      - 1
      - falls mid-cycle
-     - integrator reset; the logic registers the decision at the start of the cycle
+     - integrator and comparator reset; the logic reads the decision mid-cycle
 
 The mixer stays closed during the reset cycle, and while reset is held, because it is the only
 return for the trim DAC's common-mode current into the summing nodes.
+
+Decisions. The comparator strobes on the falling clk edge half way into cycle 18, and the logic
+reads its decision on the next falling edge, half way into cycle 19, a whole clk after the strobe,
+as cmp_clk falls. The NAND SR latch behind the StrongARM holds the decision through the
+comparator's reset. Trim and half change on that edge, half a clk before the reset cycle ends, so
+every integration runs on a settled trim current. bit_out changes on the same edge and bit_valid
+is high from it for one clk, so a receiver reads both on the rising edge that starts the next bit.
 
 Framing. The sync input is sampled on the rising clk edge one cycle before a bit boundary. A high
 sample loads cycle 19, so the integrator is reset whatever the previous framing held, and cycle 0
@@ -168,9 +176,10 @@ reset release. A transmitted 1 gives a positive 20 MHz product in cycle 0.
 Calibration. rst_n must stay low until the supply ramp has ended; it may rise at the ramp's end.
 After the synchronised release the logic holds the input short (cal) on and waits 2 bit periods for
 the bias and the trim DAC's unit current to settle, then runs six SAR steps from the offset-binary
-code 100000 with the half-unit source on. Each step integrates the shorted input once for each of
-its votes and keeps or clears its bit by majority. The vote counts are the parameter VOTES of the
-logic:
+code 100000 with the half-unit source on. Each step integrates the shorted input once a vote and
+keeps or clears its bit by majority, and it ends as soon as the majority is decided, two agreeing
+votes of three or three of five, so its decision is that of the full count. The full counts are
+the parameter VOTES of the logic:
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +191,7 @@ logic:
      - trim[2]
      - trim[1]
      - trim[0]
-   * - Votes
+   * - Votes, full count
      - 3
      - 3
      - 3
@@ -191,9 +200,11 @@ logic:
      - 5
 
 They are set from the decision noise for a calibration failure rate under 1e-4 (design notes,
-calibration noise and vote counts). The half unit is then switched off, which moves the code by
-half a step, and cal falls and cal_done rises at the next bit boundary, 22 bit periods and a few
-clk cycles after the release. The search assumes a quiet antenna or a shorted input.
+calibration noise and vote counts). The half unit is switched off on the edge that reads the
+last vote, which moves the code by half a step, and cal falls and cal_done rises on the next
+rising edge, the bit boundary. Calibration takes 15.135 bit periods from the release when the votes
+of every step agree (13 search strobes) and 22.135 when every step needs its full count (20), from
+the logic bench on commit 5eb6d0b. The search assumes a quiet antenna or a shorted input.
 
 Supply after calibration. The trim unit current is a threshold voltage over an rppd resistor and
 moves by under 0.5% across the whole supply range, and the integrator's output level moves by 15 to
@@ -633,22 +644,69 @@ Logic
 -----
 
 control.sv runs through the kit's stock OpenROAD flow (`flow` bench, `make flow`) at the slow
-(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It synthesises to 205
-cells (3342 um2) on a 9859 um2 core and routes with no violation. The decision input is constrained
-to arrive 11 ns after the falling clk edge, which covers cmp_clk's own path and 10 ns of comparator
-resolution. The logic bench (`logic` bench, `make logic`) checks calibration from offsets of either
-sign, cal_done, framing after misframed bits of either value, bit_out and bit_valid against the sent
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. On commit 5eb6d0b it
+synthesises to 204 cells (3405 um2) on a 10827 um2 core, routes with no violation and meets timing
+with 0.30 ns of slack at slow and 0.13 ns at fast, both on hold checks.
+
+flow/control.sdc requires cmp_clk at its port within 2 ns of the falling clk edge that launches it,
+and lets the decision arrive 7 ns after that edge, the sum of the 2 ns and the 5 ns limit of the
+decision_resolution row. That row holds the worst time from the logic's cmp_clk, through its kit
+buffer, the comparator and the decision's kit buffer, to the decision at the logic (resolution
+bench). The logic reads the decision a whole clk, 25 ns, after that edge.
+
+The resolution bench strobes the comparator from the integrator's level (vcm2 from the bias cell)
+through the integrator's output impedance, 2.9 kohm and 0.21 pF a side, with the chain's wiring
+estimates. The SR latch's state moves the trip point, so the bench finds it by bisection after a
+held low and after a held high decision and times the decision that changes, from cmp_clk at the
+logic to the buffered decision, both at half supply. The figures are from `signoff sim` of the
+resolution bench on commit 5eb6d0b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - integrator level vcm2, V
+     - 0.449
+     - 0.466
+     - 0.452
+   * - trip point after a held low and a held high decision, uV
+     - -38.5, +38.1
+     - -15.8, +15.8
+     - -64.6, +63.5
+   * - 1 mV past the trip point, rising and falling decision, ns
+     - 1.08, 1.22
+     - 2.45, 2.70
+     - 0.71, 0.82
+   * - 100 uV past the trip point, ns
+     - 1.21, 1.36
+     - 2.93, 3.18
+     - 0.79, 0.90
+   * - 10 uV past the trip point, ns
+     - 1.35, 1.49
+     - 3.40, 3.65
+     - 0.86, 0.97
+
+The logic bench (`logic` bench, `make logic`) checks calibration from offsets of either sign,
+cal_done, framing after misframed bits of either value, bit_out and bit_valid against the sent
 pattern, the control waveforms of every cycle and a reset in the middle of a search, around the
-chain model without noise; the reset test starts every register unknown.
+chain model without noise. It also forces every vote through the model's offset input: once with
+every vote agreeing, once with every step split until its last vote, and in 24 calibrations whose
+votes are drawn from a fixed seed, each wrong with a probability of 0.3 against a drawn code. There
+the code must be the majority of each step's full count, and each step must end on the vote that
+decides its majority. On commit 5eb6d0b the bench makes 1114 checks with no failure, and the
+reset test starts every register unknown and leaves none unknown.
 
 Supply current
 --------------
 
 The transistor benches run the logic in Verilator, so the supply current row holds the analog chain,
 the bias and the logic's kit buffers, 1.12 mA at 1.2 V and 27 C. The stock flow estimates the
-logic's power at 40 MHz with OpenSTA's default switching activity as 120 uW at its slow corner and
-182 uW at its fast one, at most 0.14 mA, so the whole IP draws at most 1.26 mA against the 2 mA
-limit.
+logic's power at 40 MHz with OpenSTA's default switching activity as 154 uW at its slow corner and
+233 uW at its fast one (commit 5eb6d0b), at most 0.18 mA, so the whole IP draws at most 1.30 mA
+against the 2 mA limit.
 
 Layout
 ------

@@ -83,6 +83,14 @@ Kickback cancellation fired too early
   A fast clock_bar fell before the tail rose and caused 60 to 80 mV pin spikes. The long-channel
   clock inverter now drives both the tail and the cancel capacitors.
 
+Trip point follows the held decision
+  A first resolution deck strobed fixed inputs of 10 uV, each after an opposite decision, and
+  timed them as inputs about 47 uV from the trip point. The state-dependent offset that the kit
+  inverters leave moves the trip point with the decision that the SR latch holds, to -38 uV after
+  a low decision and +38 uV after a high one at tt (16 uV at slow, 64 uV at fast), so that an
+  input just below zero after a low decision reads high. The resolution bench now finds the trip
+  point after each held decision by bisection and times its inputs from there.
+
 Bias
 ----
 
@@ -241,7 +249,16 @@ but five for the last, 20 in all: 1.3e-5, 5e-7 and 7.1e-5 of calibrations fail a
 (counting uncertainty 0.3e-5, 0.5e-6 and 0.6e-5), of which 1.3e-5 and 1.9e-5 at tt and fast end
 at the range's end. With the held-mixer noise and independent votes the same pattern fails
 2.9e-4 at fast, so that figure, which counts the front end's flicker unchopped, would ask for more
-votes. Calibration takes 22.1 bit periods from the reset release.
+votes. Each step now ends on its first majority, which keeps these rates, since the decisions are
+those of the full count, and shortens the calibration (datasheet, operation).
+
+Logic
+-----
+
+Votes pushed into the wrong step
+  Once a step could end on its first majority, the logic bench's pushed votes, placed by their
+  count from the first search strobe, fell into the next step whenever a step ended early. The
+  bench now follows the logic from step to step and takes a step as ended once trim or half moves.
 
 Chain model
 -----------
@@ -272,6 +289,19 @@ Search decisions read late
   comparator 20 ns after the strobe, found a search that no decision explains. The measurement now
   reads each step's decision from the code the logic sets after it, and refuses a step whose votes
   all read alike at the comparator but which the logic decided the other way.
+
+  The logic now reads the decision on the falling clk edge a whole clk after the strobe, 12.5 ns
+  later than before. The resolution bench, the comparator alone between the logic's kit buffers,
+  resolves in at most 3.65 ns at slow at 10 uV past the trip point, and each decade closer to it
+  adds 0.13 ns at tt, 0.48 ns at slow and 0.08 ns at fast, so no input that the chain can hold
+  explains 13 ns. What held the comparator in that run was not traced.
+
+Resolution deck under the default tolerances
+  With reltol = 1e-4 a node at 0.45 V may carry 45 uV of error, more than the 10 uV inputs of the
+  resolution bench. At tt, runs of the first deck with a step limit of 10 ps throughout and with
+  10 ps steps only after each strobe read the 10 uV decision 0.18 ns apart. With reltol = 1e-6
+  and vntol = 1e-9 the times agree within 1 ps for step limits of 50 ps and 1 ns, and the bench
+  uses those tolerances.
 
 Time step during the 2.44 GHz signal
   A PWL source with 450,000 points took 6.5 minutes on a bare RC, because ngspice searches its
@@ -476,6 +506,9 @@ The sign-off run of ce45bec, which adds the chain model, logic and flow benches,
 the slow start-up ramp having stopped early. Timed alone at tt before they joined CI, the model
 bench took 543 s of CPU (its two transistor bits 391 s), the model_margin bench 32 s, the logic
 bench 32 s and the flow 139 to 157 s; the model's planted fault took 194 s.
+
+On commit 5eb6d0b, timed alone on one thread while other work shared the machine, the resolution
+bench took 23 to 27 s a corner, the logic bench 72 s and the flow 189 s of CPU.
 
 The sign-off run of 1dee3ba, with the step hold after each strobe, took 5593 s wall (93.2 minutes)
 on 8 cores with a CPU sum of 37821 s (10.51 CPU hours), and every run ended. Its runs took, while
