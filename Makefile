@@ -4,8 +4,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 COSIM := $(BUILD)/cosim/control.so
-CASES := tests/cases/rf_seed1_011500ns_010111001.pwl tests/cases/rf_seed1_014600ns_1.pwl \
-	tests/cases/supply_tone_012600ns_4.pwl tests/cases/rf_seed1_000050ns_10.pwl
+CASES := tests/cases/rf_seed1_008500ns_010111001.pwl tests/cases/rf_seed1_011600ns_1.pwl \
+	tests/cases/supply_tone_009600ns_4.pwl tests/cases/rf_seed1_000050ns_10.pwl
 CONFIG := signoff/macorel.toml
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.merged.spice,$(wildcard layout/*.tcl))

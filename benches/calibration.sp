@@ -4,20 +4,20 @@ Macorel offset calibration from a supply ramp, supply tone, one bit of signal an
 .include ../spice/macorel.spice
 
 * supply through the package to the on-die decoupling
-* 1 us ramp from zero, the tone in four phases from 12.6 us, the move to vdd_moved from 15.1 to 16.1 us
-vsupply supply supply_tone pwl(0 0 1u {vdd} 15.1u {vdd} 16.1u {vdd_moved})
+* 1 us ramp from zero, the tone in four phases from 9.6 us, the move to vdd_moved from 12.1 to 12.6 us
+vsupply supply supply_tone pwl(0 0 1u {vdd} 12.1u {vdd} 12.6u {vdd_moved})
 asupply_tone [%v(supply_tone)] supply_tone_file
-.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_012600ns_4.pwl" amploffset=[0] amplscale=[1])
+.model supply_tone_file filesource (file="$ROOT/tests/cases/supply_tone_009600ns_4.pwl" amploffset=[0] amplscale=[1])
 rpackage_vdd supply vdd_package 0.5
 lpackage_vdd vdd_package vdd_die 1n
 rpackage_vss 0 vss_package 0.5
 lpackage_vss vss_package vss_die 1n
 
-* antenna port, 2 x 50 ohm, silent but for a 1 from 14.6 us
+* antenna port, 2 x 50 ohm, silent but for a 1 from 11.6 us
 arf_p [%v(source_p)] rf_positive
 arf_n [%v(source_n)] rf_negative
-.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_014600ns_1.pwl" amploffset=[0] amplscale=[0.5])
-.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_014600ns_1.pwl" amploffset=[0] amplscale=[-0.5])
+.model rf_positive filesource (file="$ROOT/tests/cases/rf_seed1_011600ns_1.pwl" amploffset=[0] amplscale=[0.5])
+.model rf_negative filesource (file="$ROOT/tests/cases/rf_seed1_011600ns_1.pwl" amploffset=[0] amplscale=[-0.5])
 rsource_p source_p rfp 50
 rsource_n source_n rfn 50
 
@@ -35,10 +35,10 @@ cbit_out bit_out 0 50f
 cbit_valid bit_valid 0 50f
 ccal_done cal_done 0 50f
 
-.save v(vdd_die) v(vss_die) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
+.save v(vdd_die) v(vss_die) v(supply_tone) v(source_p) v(source_n) v(rst_n) v(cal_done) v(xdut.cmp_clk) v(xdut.half) v(xdut.decision)
 + v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 + v(xdut.xanalog.int_p) v(xdut.xanalog.int_n)
-.tran 5n 16.62u 0 0.9n
+.tran 5n 13.12u 0 0.9n
 
 .control
 * ngspice drops trtol to 1 whenever XSPICE devices are present; the default of 7 halves the time
@@ -46,26 +46,32 @@ ccal_done cal_done 0 50f
 * convstep and convabsstep: each alone let some runs stop with a time step too small.
 set xtrtol=7
 option reltol=1e-3
-stop when time > 14.55u
+stop when time > 11.55u
 run
 delete all
 
 * A resume after a stopped transient starts it again from zero while the cosimulated logic keeps
 * the time it had reached, so a run that stopped goes no further and its measurement fails.
-if time[length(time) - 1] > 14.55e-6
-  * the 2.44 GHz bit needs reltol = 1e-4
-  option reltol=1e-4
-  stop when time > 15.08u
+if time[length(time) - 1] > 11.55e-6
+  * Gear's derivative damps the 2.44 GHz carrier's capacitive currents, so at reltol = 1e-4 and
+  * trtol = 7 the signal bit read 4% low against a run at reltol = 1e-5 and trtol = 1. The
+  * trapezoidal rule at reltol = 1e-4 and trtol = 1 reads within 0.1% of it (design notes).
+  set xtrtol=1
+  option reltol=1e-4 method=trap
+  stop when time > 12.08u
   resume
   delete all
 end
 
-if time[length(time) - 1] > 15.08e-6
+if time[length(time) - 1] > 12.08e-6
   * back to the clocked setting once the signal bit has been strobed
-  option reltol=1e-3
+  set xtrtol=7
+  option reltol=1e-3 method=gear
   resume
 end
 let vdd_die = v(vdd_die) - v(vss_die)
+let supply_tone = v(supply_tone)
+let source = v(source_p) - v(source_n)
 let rst_n = v(rst_n)
 let cal_done = v(cal_done)
 let cmp_clk = v(xdut.cmp_clk) - v(vss_die)
@@ -80,6 +86,6 @@ let trim0 = v(xdut.trim0) - v(vss_die)
 let int_diff = v(xdut.xanalog.int_p) - v(xdut.xanalog.int_n)
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.txt vdd_die rst_n cal_done cmp_clk half decision trim5 trim4 trim3 trim2 trim1 trim0 int_diff
+wrdata calibration.txt vdd_die supply_tone source rst_n cal_done cmp_clk half decision trim5 trim4 trim3 trim2 trim1 trim0 int_diff
 .endc
 .end

@@ -8,16 +8,17 @@ import numpy as np
 from measure import waves
 
 BIT_S = 500e-9
+CLOCK_S = 25e-9
 TRIM_BITS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 START_CODE = 0b100000
 CONTROL = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "control.sv"
 MOVED_TOLERANCE_V = 20e-3
 
-# bits after cal_done, in the order the calibration bench plays them
-VERIFY = 0
-TONE = (1, 2, 3, 4)
-SIGNAL = 5
-MOVED = 8
+# a bit integrates for 18 clk cycles and is strobed half a cycle into the next
+INTEGRATION_S = 18 * CLOCK_S
+STROBE_DELAY_S = 0.5 * CLOCK_S
+TONE_ACTIVE_V = 1e-3
+SIGNAL_ACTIVE_V = 1e-6
 
 
 @dataclass
@@ -38,6 +39,31 @@ def search_parameters(path=CONTROL):
     return int(wait[1]), [int(digit, 16) for digit in votes[1]]
 
 
+def majority(count):
+    return count // 2 + 1
+
+
+def steps(codes, halves, votes):
+    """Split the search's strobes into its steps, one run of equal code and half unit each.
+
+    Every step sets the next lower trim bit, so two steps never try the same code. A step ends as
+    soon as its majority is decided, so it holds between a majority and the full count of votes.
+    """
+    runs, first = [], 0
+    for index in range(1, len(codes) + 1):
+        if index == len(codes) or codes[index] != codes[first] or halves[index] != halves[first]:
+            runs.append(slice(first, index))
+            first = index
+    if len(runs) != len(votes):
+        raise waves.MeasurementError(f"the search's strobes form {len(runs)} steps, not {len(votes)}")
+    for step, (run, count) in enumerate(zip(runs, votes)):
+        taken = run.stop - run.start
+        if not majority(count) <= taken <= count:
+            raise waves.MeasurementError(f"step {step} took {taken} votes, the logic takes "
+                                         f"{majority(count)} to {count}")
+    return runs
+
+
 def trials(codes, halves, voltages, decisions, votes, final_code):
     """Group the search's strobes into its steps and read each step's decision from the logic.
 
@@ -46,14 +72,8 @@ def trials(codes, halves, voltages, decisions, votes, final_code):
     follow a search from 100000, and a step whose votes all read alike at the comparator must have
     been decided that way.
     """
-    if len(codes) != sum(votes):
-        raise waves.MeasurementError(f"the search has {len(codes)} strobes, not {sum(votes)}")
-    groups, first = [], 0
-    for step, count in enumerate(votes):
-        part = slice(first, first + count)
-        first += count
-        if len(set(codes[part])) != 1 or len(set(halves[part])) != 1:
-            raise waves.MeasurementError(f"step {step} changes its code between votes")
+    groups = []
+    for part in steps(codes, halves, votes):
         # in a noiseless run the votes of a step hold one voltage, so the last, most settled one stands for them
         groups.append((int(codes[part][-1]), int(halves[part][-1]), float(voltages[part][-1]),
                        set(int(decision) for decision in decisions[part])))
@@ -117,6 +137,51 @@ def moved_supply():
     return float(value)
 
 
+def windows(time, values, strobes):
+    """Largest magnitude of values over each strobe's integration window."""
+    peaks = []
+    for strobe in strobes:
+        inside = (time >= strobe - STROBE_DELAY_S - INTEGRATION_S) & (time <= strobe - STROBE_DELAY_S)
+        if not inside.any():
+            raise waves.MeasurementError(f"no time point in the window of the strobe at {strobe:.4g} s")
+        peaks.append(float(np.max(np.abs(values[inside]))))
+    return np.array(peaks)
+
+
+@dataclass
+class Bits:
+    verify: int
+    tone: list
+    signal: int
+    moved: int
+
+
+def bench_bits(tone, signal, settled):
+    """Indices of the verify, toned, signal and moved bits among the bits after calibration.
+
+    The bench plays quiet bits, four toned bits in the order of their phases, one signal bit, then
+    moves the supply; the verify bit is the last quiet one before the tone and the moved bit the
+    first quiet one whose window opens at the moved supply. tone, signal and settled flag each bit.
+    """
+    kinds = ["tone" if toned else "signal" if signalled else "quiet" for toned, signalled in zip(tone, signal)]
+    toned = [index for index, kind in enumerate(kinds) if kind == "tone"]
+    signalled = [index for index, kind in enumerate(kinds) if kind == "signal"]
+    if any(tone[index] and signal[index] for index in range(len(kinds))):
+        raise waves.MeasurementError("a bit integrated the supply tone and the signal together")
+    if len(toned) != 4 or toned != list(range(toned[0], toned[0] + 4)):
+        raise waves.MeasurementError(f"bits {toned} after calibration carry the tone, expected four in a row")
+    if len(signalled) != 1 or signalled[0] != toned[-1] + 1:
+        raise waves.MeasurementError(f"bits {signalled} after calibration carry the signal, "
+                                     f"expected one right after the tone")
+    if toned[0] == 0:
+        raise waves.MeasurementError("the tone started before a quiet bit after calibration, "
+                                     "so the search ran into the tone")
+    moved = [index for index in range(signalled[0] + 1, len(kinds)) if settled[index]]
+    if not moved:
+        raise waves.MeasurementError("no quiet bit after the supply reached its moved value")
+    return Bits(verify=toned[0] - 1, tone=toned, signal=signalled[0], moved=moved[0])
+
+
 def main():
     wait_bits, votes = search_parameters()
     data = waves.read(waves.run_folder() / "calibration.txt")
@@ -140,40 +205,48 @@ def main():
 
     before = np.nonzero(strobes < done[0])[0]
     after = np.nonzero(strobes > done[0])[0]
-    if before.size != wait_bits + sum(votes):
+    if before.size < wait_bits + sum(majority(count) for count in votes) or before.size > wait_bits + sum(votes):
         raise waves.MeasurementError(f"{before.size} strobes before cal_done, the logic gives "
-                                     f"{wait_bits} waiting and {sum(votes)} searching")
-    if after.size <= MOVED:
-        raise waves.MeasurementError(f"only {after.size} bits after calibration")
+                                     f"{wait_bits} waiting and {sum(majority(count) for count in votes)} "
+                                     f"to {sum(votes)} searching")
     search_strobes = before[wait_bits:]
+
+    # the bits after calibration, found by what each integrated
+    moved_vdd = moved_supply()
+    window_starts = strobes[after] - STROBE_DELAY_S - INTEGRATION_S
+    bits = bench_bits(windows(time, waves.column(data, "supply_tone"), strobes[after]) > TONE_ACTIVE_V,
+                      windows(time, waves.column(data, "source"), strobes[after]) > SIGNAL_ACTIVE_V,
+                      np.abs(np.interp(window_starts, time, vdd_die) - moved_vdd) < MOVED_TOLERANCE_V)
+    verify_code = codes[after[bits.verify]]
     search = trials(codes[search_strobes], halves[search_strobes], held[search_strobes],
-                    decided[search_strobes], votes, codes[after[VERIFY]])
+                    decided[search_strobes], votes, verify_code)
     ends = bracket(search)
 
-    moved_vdd = float(np.interp(strobes[after[MOVED]], time, vdd_die))
-    if abs(moved_vdd - moved_supply()) > MOVED_TOLERANCE_V:
-        raise waves.MeasurementError(f"the supply reads {moved_vdd:.3f} V after the move, "
-                                     f"not {moved_supply():.3f} V")
+    moved_read = float(np.interp(strobes[after[bits.moved]], time, vdd_die))
+    if abs(moved_read - moved_vdd) > MOVED_TOLERANCE_V:
+        raise waves.MeasurementError(f"the supply reads {moved_read:.3f} V after the move, "
+                                     f"not {moved_vdd:.3f} V")
 
-    verify = held[after[VERIFY]]
-    signal = integrated_signal(held[after[SIGNAL]], verify)
-    shift = tone_shift(verify, held[after[list(TONE)]])
+    verify = held[after[bits.verify]]
+    signal = integrated_signal(held[after[bits.signal]], verify)
+    shift = tone_shift(verify, held[after[bits.tone]])
 
     for trial in search:
         print(f"calibration: code {trial.code:06b} half {trial.half} {1e3 * trial.voltage:8.2f} mV "
               f"{'high' if trial.high else 'low'}")
-    print(f"calibration: final code {codes[after[VERIFY]]:06b}, bracket {1e3 * ends[0]:.2f} to {1e3 * ends[1]:.2f} mV")
-    for phase, index in zip((0, 90, 180, 270), TONE):
+    print(f"calibration: {len(search_strobes)} votes, final code {verify_code:06b}, "
+          f"bracket {1e3 * ends[0]:.2f} to {1e3 * ends[1]:.2f} mV")
+    for phase, index in zip((0, 90, 180, 270), bits.tone):
         print(f"calibration: tone at {phase:3d} deg shifts the decision by {1e3 * (held[after[index]] - verify):+.3f} mV")
-    print(f"calibration: {1e3 * held[after[MOVED]]:.2f} mV held after the supply moved to {moved_vdd:.3f} V")
+    print(f"calibration: {1e3 * held[after[bits.moved]]:.2f} mV held after the supply moved to {moved_read:.3f} V")
     waves.report({
         "residual_pct": 100 * distance_to_bracket(verify, ends) / signal,
         "untrimmed_pct": 100 * distance_to_bracket(search[0].voltage, ends) / signal,
         "cal_bits": (done[0] - release[0]) / BIT_S,
         "supply_shift_pct": 100 * shift / signal,
-        "residual_moved_pct": 100 * distance_to_bracket(held[after[MOVED]], ends) / signal,
+        "residual_moved_pct": 100 * distance_to_bracket(held[after[bits.moved]], ends) / signal,
         "integrated_mv": 1e3 * signal,
-        "final_code": codes[after[VERIFY]],
+        "final_code": verify_code,
     })
     return 0
 

@@ -142,3 +142,59 @@ def test_moved_supply_is_required(monkeypatch):
         calibration.moved_supply()
     monkeypatch.setenv("SIGNOFF_VDD_MOVED", "1.08")
     assert calibration.moved_supply() == pytest.approx(1.08)
+
+
+@pytest.mark.parametrize("taken", [[2, 2, 2, 2, 2, 3], [3, 2, 3, 2, 2, 5], [2, 3, 2, 2, 2, 4]])
+def test_steps_that_end_at_their_majority_are_grouped(taken):
+    codes = np.repeat([32, 16, 24, 20, 22, 23], taken)
+    runs = calibration.steps(codes, np.ones(sum(taken), int), [3, 3, 3, 3, 3, 5])
+    assert [run.stop - run.start for run in runs] == taken
+
+
+@pytest.mark.parametrize("taken", [[1, 2, 2, 2, 2, 3], [2, 2, 2, 2, 2, 2], [2, 2, 2, 2, 4, 3], [2, 2, 2, 2, 2, 6]])
+def test_steps_shorter_than_a_majority_or_longer_than_the_count_fail(taken):
+    codes = np.repeat([32, 16, 24, 20, 22, 23], taken)
+    with pytest.raises(waves.MeasurementError):
+        calibration.steps(codes, np.ones(sum(taken), int), [3, 3, 3, 3, 3, 5])
+
+
+def test_steps_refuse_a_missing_step():
+    codes = np.repeat([32, 16, 24, 20, 22], [2, 2, 2, 2, 2])
+    with pytest.raises(waves.MeasurementError):
+        calibration.steps(codes, np.ones(10, int), [3, 3, 3, 3, 3, 5])
+
+
+def flags(kinds, moved_from):
+    tone = [kind == "t" for kind in kinds]
+    signal = [kind == "s" for kind in kinds]
+    return tone, signal, [index >= moved_from for index in range(len(kinds))]
+
+
+@pytest.mark.parametrize("kinds, moved_from, expected", [
+    ("qttttsqq", 7, (0, [1, 2, 3, 4], 5, 7)),
+    ("qqttttsqq", 8, (1, [2, 3, 4, 5], 6, 8)),
+    ("qttttsqqq", 7, (0, [1, 2, 3, 4], 5, 7)),
+])
+def test_bench_bits_follow_the_stimulus_wherever_calibration_ends(kinds, moved_from, expected):
+    bits = calibration.bench_bits(*flags(kinds, moved_from))
+    assert (bits.verify, bits.tone, bits.signal, bits.moved) == expected
+
+
+@pytest.mark.parametrize("kinds, moved_from", [
+    ("ttttsqq", 6),
+    ("qtttsqq", 6),
+    ("qttttqsq", 7),
+    ("qttttssq", 7),
+    ("qttttsqq", 9),
+    ("qttqttsq", 7),
+])
+def test_bench_bits_refuse_a_garbled_sequence(kinds, moved_from):
+    with pytest.raises(waves.MeasurementError):
+        calibration.bench_bits(*flags(kinds, moved_from))
+
+
+def test_windows_read_the_largest_magnitude_inside_each_integration():
+    time = np.linspace(0, 2e-6, 20001)
+    values = np.where((time > 0.6e-6) & (time < 0.9e-6), -0.02, 0.0)
+    strobes = np.array([0.4625e-6, 0.9625e-6, 1.4625e-6])
+    assert calibration.windows(time, values, strobes) == pytest.approx([0.0, 0.02, 0.0])

@@ -35,6 +35,17 @@ def test_no_sync_fails():
         chain.first_sync(time, np.zeros_like(time), 1.2)
 
 
-def test_signed_mean():
-    assert chain.signed_mean([0.2, -0.1], [1, 0]) == pytest.approx(0.15)
-    assert chain.signed_mean([-0.2, 0.1], [1, 0]) == pytest.approx(-0.15)
+def test_calibration_must_end_before_the_signal():
+    time = np.arange(0, 2e-6, 1e-9)
+    source = np.where(time > 1e-6, 0.01 * np.sin(2e9 * time), 0.0)
+    early = np.where(time > 0.5e-6, 1.2, 0.0)
+    assert chain.calibrated_before_signal(time, early, source, 1.2) == pytest.approx(0.5e-6, abs=2e-9)
+    late = np.where(time > 1.5e-6, 1.2, 0.0)
+    with pytest.raises(chain.waves.MeasurementError):
+        chain.calibrated_before_signal(time, late, source, 1.2)
+
+
+@pytest.mark.parametrize("cal_done, source", [(np.zeros(100), np.ones(100)), (np.ones(100) * 1.2, np.zeros(100))])
+def test_calibration_check_needs_cal_done_and_the_signal(cal_done, source):
+    with pytest.raises(chain.waves.MeasurementError):
+        chain.calibrated_before_signal(np.arange(100) * 1e-9, cal_done, source, 1.2)

@@ -43,6 +43,9 @@ cdecision decision 0 10f
 .tran 1n 1016n 0 0.9n
 
 .control
+* Gear at trtol = 7 read the 2.44 GHz signal 4% low in the calibration bench; the trapezoidal rule
+* at reltol = 1e-4 and trtol = 1 reads it within 0.1% of a run at reltol = 1e-5 (design notes).
+option method=trap trtol=1
 run
 let cmp_clk = v(cmp_clk)
 let int_diff = v(xanalog.int_p) - v(xanalog.int_n)
