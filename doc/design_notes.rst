@@ -389,9 +389,21 @@ Time step during the 2.44 GHz signal
   That 1% holds for the integrated signal of the chain, not for every node. The model bench's
   front-end block deck, two tones into the squarer and the loaded TIA, read the TIA's 20 MHz output
   at 2.81 mV with the steps left to reltol = 1e-4 against 2.99 mV with 10 ps steps, 6% low, and the
-  deck now holds its steps to 25 ps (2.97 mV). The chain model reads 2.5 to 6% above the two
-  transistor bits of the model bench, which run with the chain's setting, so the chain's integrated
-  signal may read a few percent low; this was not checked with shorter steps on the whole chain.
+  deck now holds its steps to 25 ps (2.97 mV). The chain model read 2.5 to 6% above the two
+  transistor bits of the model bench, which ran with the chain's setting.
+
+Signal bit 4% low under gear at trtol 7
+  At trtol 7, which the clocked benches restore (trtol forced to 1, below), the calibration
+  bench's signal bit read 146.98 mV at tt against 152.86 mV in a run at reltol 1e-5 and trtol 1
+  throughout, and the same kind of run with the trapezoidal rule read 153.82 mV. The likely cause
+  is gear's differentiation, which loses amplitude of the carrier's capacitive currents at the
+  steps of about 55 ps it takes there, eight a carrier period, where the trapezoidal rule loses
+  phase but hardly amplitude, and the squarer's product is nearly blind to a phase error common to
+  the reference and its copy. The 2.44 GHz
+  phases now run on the trapezoidal rule (the comparison is under run time); the model bench's
+  transistor bits, with the same setting as the calibration's signal bit, read 165.0 and
+  -145.27 mV at tt on commit a817c01 against the model's 164.5 and -145.27 mV, 0.30% apart where
+  they had been 2.5%.
 
 Time step too small at a comparator decision
   Calibration runs of the first chain stopped now and then with "timestep too small" a fraction of

@@ -5,7 +5,8 @@ The plan was reviewed twice before the first circuit was built. The first review
 cases through the plan without simulating and found R1 to R12; the plan was changed for each before design
 started. The second review, also by reading alone, found S1 to S4 after the first circuit was
 planned. A third review read the first chain as built, with its netlists, benches, results and run
-times, and found T1 to T9. Each finding keeps its id here with the run or test that now covers it.
+times, and found T1 to T9, and a fourth read the drawn core, the model and the logic and found U1
+to U12. Each finding keeps its id here with the run or test that now covers it.
 Figures quoted below name their run in the datasheet.
 
 First review
@@ -227,3 +228,100 @@ start-up kick. The search waits 2 bit periods and takes its vote counts per step
 estimate. The squarer and ota_tia are drawn and the chain runs on their extracted layouts, with
 each device's fingers joined again in the netlist it simulates.
 
+
+Fourth review
+-------------
+
+A fourth review read the chain with its drawn squarer and ota_tia, the model, the logic's benches
+and the flow, with the run logs of a whole sign-off run, and ran six short AC decks. It found U1 to
+U12. U1, U2, U7, U8 and U9 are repaired in the cut described in the design notes (run time);
+U3 to U6 and U10 to U12 are open and planned next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - The configurations of kind analog listed all seven cells, and three pending rows blamed
+       signoff for failing their rows while a cell of the bench had no layout.
+     - squarer.toml and ota_tia.toml list only their drawn cell, the stability bench includes the
+       schematic netlists of every cell, and macorel.toml, which lists every cell, drops those
+       copies. The three rows left signoff/pending.
+     - signoff run of squarer.toml and ota_tia.toml, which end SIGNOFF PASS
+   * - U2
+     - serious
+     - The whole sign-off run took 93 minutes on 8 cores and 10.5 CPU hours, 78% of CI's cap.
+     - Profile by phase and device class; a search step ends on its first majority; each trim bit
+       one device of 2^k unit fingers; the supply move and the chain's timeline shortened; the
+       2.44 GHz phases on the trapezoidal rule. Open while the run exceeds 4 CPU hours.
+     - run-time tables in the design notes; .ci/run's CPU sum; row ci-time-two-cores
+   * - U3
+     - serious
+     - The crossings repeat the slow corner and never run the chain's decisions.
+     - Open: every process, supply and temperature end that the corners skip, with the chain.
+     - not yet covered
+   * - U4
+     - serious
+     - signal_over_trim_step reads the model's signal for the ideal 20 MHz product, which the
+       64-tone bench signal does not reach.
+     - Open: the model's signal from the 64-tone bench signal.
+     - not yet covered
+   * - U5
+     - serious
+     - The vote counts and the calibration statistics come from constants typed in from older runs.
+     - Open: read them from run outputs.
+     - not yet covered
+   * - U6
+     - serious
+     - The supply tone moves tt sample 3's decision by 11.0% of its signal against 1.04% with
+       matched devices.
+     - Open: find and close the path from the supply to the TIA's differential output.
+     - not yet covered
+   * - U7
+     - minor
+     - The stability bench never ran the integrator in its hold state, in which the comparator
+       strobes.
+     - A third state with the mixer open and en low, the summing nodes held at their integrating
+       level through inductors that are open at the swept frequencies; the integrator's rows read
+       the worst of the three states, and a loop that never crosses unity fails the measurement.
+     - rows int_pm_differential and int_pm_common_mode; tests/test_stability.py
+   * - U8
+     - minor
+     - The squarer's dummies sat on outp and outn, and its extraction holds two floating nets.
+     - Each dummy sits one pitch out on its own diffusion with gate, source and drain on vss, so
+       signoff drops it. The two floating nets are the poly bodies of the gate resistors, which
+       Magic gives nodes of their own that only coupling capacitors reach; a ptap strip along each
+       resistor left them, so that part stays in signoff/pending with a 'tool:' reason.
+     - LVS of squarer.toml and its planted crosswise quad; row squarer-extraction-floating-nets
+   * - U9
+     - minor
+     - flow/control.sdc allowed the decision 11 ns after the falling clk edge, while a transistor
+       run had recorded 13 ns near the trip point.
+     - The logic reads the decision on the falling edge in the reset cycle, a whole clk after the
+       strobe, and the SDC takes 2 ns for cmp_clk and 5 ns for the comparator. A resolution bench
+       finds the trip point after either held decision and times 1 mV to 10 uV past it, 3.65 ns at
+       worst (slow).
+     - row decision_resolution; flow slack rows
+   * - U10
+     - minor
+     - The supply tone and supply move figures read the integrator's held voltage and leave out
+       the comparator's own threshold shift.
+     - Open: bound the comparator's share by a comparator run.
+     - not yet covered
+   * - U11
+     - serious
+     - The BER curves draw the decision noise over one tone seed and leave out the noise
+       reference's self-noise.
+     - Open: draw the self-noise over many seeds.
+     - not yet covered
+   * - U12
+     - serious
+     - The integrated signal moves with mismatch by up to a fifth.
+     - Open: find the block whose mismatch moves the conversion gain and size it.
+     - not yet covered
