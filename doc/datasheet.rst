@@ -252,7 +252,7 @@ AC transfers, the trim DAC's operating points, and the chain's .noise run. It th
 ("10", 10 mV rms) of macorel_analog with the squarer and ota_tia extracted, driven through kit
 buffers, and the model on the same stimulus, and prints the worst relative error of the end-of-bit
 voltage. The decision noise is a .noise estimate (design notes, calibration noise and vote
-counts). The figures come from `signoff sim` of the model bench on the sources of commit 7564108.
+counts). The figures come from the model bench of the sign-off run of commit a57ebfa.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +270,9 @@ counts). The figures come from `signoff sim` of the model bench on the sources o
      - 5.847
      - 4.759
    * - TIA natural frequency, MHz, and quality factor
-     - 152.5, 0.80
-     - 127.3, 0.82
-     - 175.7, 0.75
+     - 152.8, 0.80
+     - 127.4, 0.82
+     - 175.9, 0.75
    * - RIN, kohm
      - 20.22
      - 22.18
@@ -286,35 +286,35 @@ counts). The figures come from `signoff sim` of the model bench on the sources o
      - 3.16
      - 1.30
    * - trim unit and half unit, nA
-     - 3.787, 1.897
+     - 3.787, 1.896
      - 3.998, 1.999
-     - 3.635, 1.831
+     - 3.634, 1.831
    * - decision noise, mV rms (.noise estimate)
      - 4.78
      - 3.86
      - 5.84
    * - end-of-bit voltage of the 1 and the 0, transistors, mV
-     - 160.57, -141.70
-     - 149.43, -131.53
-     - 154.38, -139.20
+     - 165.00, -145.27
+     - 153.24, -134.77
+     - 158.37, -143.04
    * - the same, model, mV
-     - 164.51, -145.27
-     - 154.65, -135.12
-     - 163.29, -144.38
+     - 164.50, -145.27
+     - 154.67, -135.12
+     - 163.30, -144.39
 
-The model reads 2.5 to 6% above the transistors at every corner. The transistor runs take their
-steps from reltol = 1e-4 at 2.44 GHz, which read the TIA's 20 MHz output of the squarer's block deck
-6% below a run with 25 ps steps (design notes, time step during the 2.44 GHz signal), so part of the
-difference is the transistor run's own error.
+The transistor bits run on the trapezoidal rule at reltol 1e-4 and trtol 1, which read the
+calibration bench's signal bit within 0.1% of a run at reltol 1e-5 (design notes, run time). The
+model reads within 1% of them at tt and slow and 3.1% above them at fast.
 
 Results
 -------
 
-Every figure here is from the sign-off run of commit 1dee3ba (`.ci/run` on a clean clone, 8 cores),
-in which every run ended. "Transistors, extracted core" means transistors throughout, with the
-squarer and ota_tia from their extracted layouts and every other cell from its schematic; signoff
-labels these rows "schematic" because most cells of the benches are not drawn. Sample rows give the
-worst of the 8 mismatch samples at each corner. The phase margins are in Loop stability below.
+Every figure here is from the sign-off run of commit a57ebfa (`.ci/run` on a clean clone, 8
+cores), in which every run ended. "Transistors, extracted core" means transistors throughout, with
+the squarer and ota_tia from their extracted layouts and every other cell from its schematic;
+signoff labels these rows "schematic" because most cells of the benches are not drawn. Sample rows
+give the worst of the 8 mismatch samples at each corner, and "matched devices" the corner's
+nominal run. The phase margins are in Loop stability below.
 
 .. list-table::
    :header-rows: 1
@@ -331,71 +331,71 @@ worst of the 8 mismatch samples at each corner. The phase margins are in Loop st
      - 0
      - 0
      - transistors, extracted core
-   * - integrated signal of a bit, chain bench
-     - 
-     - 160.8 mV
-     - 149.8 mV
-     - 155.4 mV
-     - transistors, extracted core
    * - integrator reset leftover, chain bench
      - 
-     - 0.005 mV
-     - 0.054 mV
+     - 0.006 mV
+     - 0.060 mV
      - 0.003 mV
      - transistors, extracted core
    * - residual offset after trim, worst of 8 mismatch samples
      - 15%
-     - 7.52%
-     - 6.79%
-     - 6.95%
+     - 7.27%
+     - 6.21%
+     - 5.85%
      - transistors, extracted core
    * - residual offset after trim, matched devices
      - 
-     - 5.00%
-     - 5.35%
-     - 5.38%
+     - 4.74%
+     - 5.03%
+     - 5.15%
      - transistors, extracted core
    * - residual after the supply moved to the far end of its range, worst of 8 samples (own row)
      - 15%
-     - 7.82%
-     - 8.79%
-     - 9.38%
+     - 7.46%
+     - 10.98%
+     - 12.28%
      - transistors, extracted core
    * - offset before trim, largest of 8 samples (stretch row)
      - none
-     - 49.1%
-     - 50.2%
-     - 78.4%
+     - 135.1%
+     - 128.7%
+     - 137.4%
      - transistors, extracted core
    * - integrated signal of the calibration bench's bit, matched devices
      - 
-     - 145.9 mV
-     - 134.5 mV
-     - 143.3 mV
+     - 152.9 mV
+     - 142.1 mV
+     - 148.8 mV
      - transistors, extracted core
-   * - reset release to cal_done, bit periods
+   * - the same, range over the 8 mismatch samples
+     - 
+     - 145.3 to 161.4 mV
+     - 131.3 to 159.9 mV
+     - 143.6 to 150.9 mV
+     - transistors, extracted core
+   * - reset release to cal_done, bit periods, every run
      - 64
-     - 22.14
-     - 22.14
-     - 22.14
+     - 15.14
+     - 15.14
+     - 15.14
      - transistors, extracted core
    * - decision shift by a 20 mV, 20 MHz supply tone, worst phase, worst of 8 samples
      - 20%
-     - 11.01%
-     - 10.51%
-     - 7.76%
+     - 8.59%
+     - 10.55%
+     - 6.01%
      - transistors, extracted core
    * - the same, matched devices
      - 
-     - 1.04%
-     - 1.04%
-     - 0.83%
+     - 0.98%
+     - 0.97%
+     - 0.84%
      - transistors, extracted core
    * - settling after a 1 us supply ramp, bias, one trim unit and both OTA levels
      - 10 us (1.0 us own row)
-     - 0.49 us
-     - 0.42 us
-     - 0.60 us
+     - 0.48 us
+     - 0.45 us
+     - 0.56 us
      - transistors, extracted core
    * - trim unit current after the ramp
      - 
@@ -409,11 +409,17 @@ worst of the 8 mismatch samples at each corner. The phase margins are in Loop st
      - 
      - 
      - transistors, extracted core
+   * - logic's strobe to the buffered decision, 10 uV to 1 mV past the trip point (own row)
+     - 5 ns
+     - 1.49 ns
+     - 3.65 ns
+     - 0.97 ns
+     - transistors, comparator schematic
    * - model against transistors, end-of-bit integrator voltage
      - 10%
-     - 2.52%
-     - 3.49%
-     - 5.77%
+     - 0.30%
+     - 0.94%
+     - 3.11%
      - model and transistors
    * - bit error rate at 5 mV rms, decision noise a .noise estimate (stretch row)
      - 1e-3
@@ -429,7 +435,7 @@ worst of the 8 mismatch samples at each corner. The phase margins are in Loop st
      - model
    * - failed checks of the logic bench around the chain model
      - 0
-     - 0 of 718
+     - 0 of 1114
      - 
      - 
      - logic in Icarus, model
@@ -448,13 +454,20 @@ worst of the 8 mismatch samples at each corner. The phase margins are in Loop st
    * - worst setup or hold slack, 5% derate, Liberty slow and fast
      - 0 ns
      - 
-     - 0.27 ns
-     - 0.11 ns
+     - 0.30 ns
+     - 0.13 ns
      - flow
 
-signoff/pending lists every open item. The plots are drawn by `make plots` from the run folders of
-the sign-off run of dd2d3e2, whose integrated signal differs from these by up to 2.3% (fast). Its
-stability plot predates the integrator's hold state.
+Every calibration run of that sign-off run took 13 votes, the fewest, so the spare quiet bit before
+the tone was never needed. The chain's bits run on the trapezoidal rule at reltol 1e-3, which
+gives their signs but not the integrated signal to 1% (design notes, run time), so the integrated
+signal is the calibration bench's. The offsets before trim moved when the trim DAC's bits became
+one device each, which changes the netlist's device count and so, most likely, the mismatch draw
+of the devices after them (the draws were not traced); sample 3 holds the largest at every corner,
+and its residual after the supply move, 12.28% at fast, is the row with the least margin.
+
+signoff/pending lists every open item. The plots are drawn by doc/plots.py from the run folders of
+the sign-off run of a57ebfa.
 
 .. image:: plots/chain_tt.png
 
@@ -699,8 +712,9 @@ Calibration statistics
 `make calibration-statistics` runs control.sv around the chain model on 200 samples at each corner
 with the input silent. Each sample draws the chain's offset with the spread of the mismatch
 calibration runs and the trim unit current with the spread of 16 mismatch runs of the trim deck,
-and every vote draws independent decision noise of the .noise estimate. The figures are from the run
-on the sources of commit ce45bec (doc/plots/model_calibration.txt).
+and every vote draws independent decision noise of the .noise estimate. The offset spread is still
+a typed constant of measure/votes.py from older runs. The figures are from the run on the sources
+of commit a57ebfa and its model bench (doc/plots/model_calibration.txt).
 
 .. list-table::
    :header-rows: 1
@@ -710,27 +724,28 @@ on the sources of commit ce45bec (doc/plots/model_calibration.txt).
      - slow
      - fast
    * - offset spread, mV rms, and trim unit spread
-     - 110.3, 5.2%
-     - 89.2, 6.2%
-     - 111.5, 4.2%
+     - 110.3, 5.1%
+     - 89.2, 6.1%
+     - 111.5, 4.1%
    * - residual after trim, mean and standard deviation
      - 2.44%, 1.67%
-     - 2.61%, 1.77%
-     - 2.68%, 2.05%
+     - 2.62%, 1.76%
+     - 2.51%, 1.88%
    * - residual after trim, worst of 200
-     - 8.11%
-     - 7.56%
-     - 9.84%
+     - 6.70%
+     - 7.31%
+     - 8.96%
    * - samples over the 15% limit, or ending at code 0 or 63
      - 0
      - 0
      - 0
-   * - reset release to cal_done, bit periods
-     - 22.12
-     - 22.12
-     - 22.12
+   * - reset release to cal_done, shortest and longest, bit periods
+     - 15.12, 18.12
+     - 15.12, 18.12
+     - 15.12, 17.12
 
-No sample failed, which bounds the failure rate only near 1.5e-2; the 1e-4 that the vote counts
+With noisy votes the early end takes up to three more bit periods than the 13 votes of a noiseless
+run. No sample failed, which bounds the failure rate only near 1.5e-2; the 1e-4 that the vote counts
 aim at rests on the Monte Carlo of the search in the design notes. The model's trim DAC is exactly
 binary, so the DAC's own nonlinearity is not in these figures, and successive votes are drawn
 independent where the noise bench puts their correlation near 0.1.

@@ -515,92 +515,273 @@ Supply tone steps in the integration window
 Run time
 --------
 
-The figures below are from the sign-off run of commit dd2d3e2, `.ci/run` on a clean clone with 8
-cores. A run's time runs from its deck's start to its last log line while the other runs share the
-cores; each run is one ngspice thread, so its time is close to its CPU time.
+Where the time goes
+  One calibration run and one chain run at tt, nominal devices, were profiled phase by phase on
+  the netlists of commit f76f700 (the cells of 1dee3ba). Each deck stopped at its phase ends and
+  printed ngspice's own counters (`rusage all`), and `perf record` sampled the process at 200 Hz
+  with the phase ends marked in wall time. The runs shared the machine with up to 15 other
+  processes, so their CPU seconds read high, the chain's most, and the counters, which do not
+  depend on the load, are the better measure.
 
-The computed table takes two rates, one for the clocked phases (reltol 1e-3, trtol 7, steps under
-0.9 ns) and one for the 2.44 GHz phases (reltol 1e-4), solved from the median calibration run and
-the mean chain run of that sign-off run: 53 s and 374 s of CPU per simulated microsecond.
+  .. list-table::
+     :header-rows: 1
 
-.. list-table::
-   :header-rows: 1
+     * - Phase
+       - Simulated us
+       - CPU s
+       - Time points per us
+       - Newton iterations per point
+       - Rejected points
+     * - calibration: ramp and wait
+       - 2.10
+       - 80
+       - 3858
+       - 3.27
+       - 12.6%
+     * - calibration: search, 20 votes
+       - 10.00
+       - 463
+       - 4967
+       - 3.26
+       - 14.0%
+     * - calibration: verify bit
+       - 0.50
+       - 24
+       - 5116
+       - 3.25
+       - 15.4%
+     * - calibration: tone bits
+       - 1.95
+       - 97
+       - 5002
+       - 3.41
+       - 15.5%
+     * - calibration: signal bit, 2.44 GHz
+       - 0.53
+       - 148
+       - 26789
+       - 3.29
+       - 31.8%
+     * - calibration: supply move
+       - 1.02
+       - 56
+       - 5072
+       - 3.33
+       - 15.9%
+     * - calibration: quiet bit at the moved supply
+       - 0.52
+       - 26
+       - 4908
+       - 3.34
+       - 14.2%
+     * - chain: wait and search
+       - 11.45
+       - 632
+       - 5024
+       - 3.35
+       - 14.9%
+     * - chain: 2.44 GHz bits
+       - 4.57
+       - 2241
+       - 26947
+       - 3.34
+       - 33.2%
 
-   * - Bench
-     - Runs
-     - Clocked us each
-     - 2.44 GHz us each
-     - CPU hours
-   * - calibration
-     - 27
-     - 16.09
-     - 0.53
-     - 7.9
-   * - chain
-     - 3
-     - 11.45
-     - 4.57
-     - 1.9
-   * - power
-     - 1
-     - 2.52
-     - 
-     - 0.04
-   * - start-up, stability, the analog cells and the faults
-     - 18
-     - 
-     - 
-     - 0.3
-   * - all
-     - 49
-     - 
-     - 
-     - 10.2
+  Device evaluation takes 90% of the analysis time by ngspice's counters (load time), the sparse
+  factor and solve 5.5 and 1.3%, and the truncation control 2%. The profiler's samples split the
+  calibration run as follows, nearly alike in every phase: PSP's compiled model and the libm calls
+  it makes 78.8%, ngspice itself (the loads of its own resistors and capacitors, the matrix, the
+  OSDI glue) 18.6%, the rppd resistors' r3_cmc model 0.7%, the XSPICE bridges, gates and file
+  sources 0.2%, the cosimulated logic 0.04%, and the C library and OpenMP runtime 1.6%. PSP costs
+  the same for every instance, so its share splits by the instance count of the 336 MOS of the
+  calibration deck: the analog cells' own 198 devices (trim DAC 80, bias 33, ota_tia 30, ota_int
+  29, comparator 13, squarer 7, mixer switches 4, integrator reset 2) take 46.5% of the run, and
+  the kit standard cells' 138 (the logic's buffers and the bench's drivers 88, the mixer's driver
+  24, the trim DAC's inverters 14, the comparator's 12) 32.4%. The trim DAC's unit sources alone
+  took 18.8%.
 
-The calibration runs alone need about twice the budget of 4 CPU hours. With every gate kept (3
-corners, 8 samples, the 2.44 GHz bit at reltol 1e-4 and the supply move in each calibration run)
-the budget is out of reach at these rates, and signoff/pending keeps the row ci-time-two-cores.
+  A clocked microsecond holds about 5000 time points, 107 for each clk period: about 20 through
+  each clk edge, where the kit cells switch in tens of picoseconds, 23 through the logic's output
+  edges 1 ns after a rising edge, and about 24 at the 0.9 ns step limit between the edges. A
+  2.44 GHz microsecond holds 27,000, a third of them rejected.
 
-.. list-table::
-   :header-rows: 1
+Cuts
+  A search step ends on its first majority, so in a noiseless run the calibration takes 13 votes
+  instead of 20 and ends 3.5 us sooner, at 15.14 bit periods from the release; the calibration
+  bench keeps one spare quiet bit before the tone for a step that needs a third vote, and the
+  chain starts its signal 0.7 us after cal_done. Each trim DAC bit is one device of 2^k unit
+  fingers, which took the DAC from 80 transistors to 23 and the deck from 336 MOS to 279; the
+  start-up bench at tt went from 87.2 to 69.6 s and the stability bench from 28.3 to 19.7 s, run
+  back to back. The supply move takes one bit period instead of two. The calibration bench now
+  simulates 13.12 us instead of 16.62, the chain 13.02 instead of 16.02. In the sign-off run of
+  a57ebfa every one of the 27 calibration runs took 13 votes.
 
-   * - Run
-     - Measured time
-   * - chain at tt, slow and fast
-     - 2407, 2320 and 2288 s
-   * - calibration, 22 runs that ended
-     - 955 to 1258 s, median 1076 s
-   * - calibration, 5 runs that stopped (design notes, time step too small)
-     - 371 to 666 s up to the stop
-   * - power at tt
-     - 134 s
-   * - start-up, 3 runs
-     - 37 to 40 s
-   * - stability of the chain, the squarer and ota_tia, 9 runs
-     - 23 to 171 s
-   * - fault runs, 6 stability runs
-     - 23 to 155 s
-   * - sum of the runs
-     - 35237 s (9.8 CPU hours)
-   * - whole CI, as .ci/run prints it
-     - 5853 s wall (97.6 minutes), CPU sum 37966 s (10.5 CPU hours)
+Step settings against a tight reference
+  The calibration deck of commit a817c01 ran at tt with nominal devices once at tight settings
+  (reltol 1e-5 and trtol 1 in the signal bit, reltol 1e-4 and trtol 1 elsewhere) and once for
+  each candidate setting of the signal bit, the clocked phases at reltol 1e-3 and trtol 7. The
+  held voltages of the clocked phases agree with the reference within 0.01% of the signal in
+  every run (residual 4.74% of 152.86 mV against 4.74% of 152.90 mV in the chosen setting, tone
+  shift 0.984 against 0.983%). The signal differs:
 
-In that run the benches still resumed after a stop, which restarted the transient, and the
-restarted transients of the five stopped runs were ended once the stop appeared in their logs,
-about 65 CPU minutes after their stops; the CPU sum includes them. The benches now end at a stop.
+  .. list-table::
+     :header-rows: 1
 
-The sign-off run of ce45bec, which adds the chain model, logic and flow benches, took 5433 s wall
-(90.6 minutes) on 8 cores with a CPU sum of 38013 s (10.56 CPU hours), four calibration runs and
-the slow start-up ramp having stopped early. Timed alone at tt before they joined CI, the model
-bench took 543 s of CPU (its two transistor bits 391 s), the model_margin bench 32 s, the logic
-bench 32 s and the flow 139 to 157 s; the model's planted fault took 194 s.
+     * - Signal bit setting
+       - Newton iterations in the signal bit
+       - Integrated signal
+       - Against the reference
+     * - gear, reltol 1e-5, trtol 1 (reference)
+       - 169,051
+       - 152.86 mV
+       - 
+     * - gear, reltol 1e-4, trtol 7 (before)
+       - 47,382
+       - 146.98 mV
+       - -3.8%
+     * - gear, reltol 1e-4, trtol 1
+       - 89,394
+       - 149.34 mV
+       - -2.3%
+     * - gear, reltol 3e-5, trtol 1
+       - 124,483
+       - 151.81 mV
+       - -0.7%
+     * - gear, reltol 1e-4, trtol 7, chgtol 1e-16
+       - 153,527
+       - 149.55 mV
+       - -2.2%
+     * - gear, reltol 1e-3, trtol 7
+       - 12,125
+       - 136.30 mV
+       - -10.8%
+     * - trapezoidal, reltol 1e-3, trtol 7 (the chain's bits)
+       - 9,165
+       - 149.30 mV
+       - -2.3%
+     * - trapezoidal, reltol 3e-4, trtol 7
+       - 15,676
+       - 150.14 mV
+       - -1.8%
+     * - trapezoidal, reltol 1e-4, trtol 7
+       - 32,131
+       - 159.37 mV
+       - +4.3%
+     * - trapezoidal, reltol 3e-5, trtol 7
+       - 53,765
+       - 156.01 mV
+       - +2.1%
+     * - trapezoidal, reltol 1e-4, trtol 1 (chosen)
+       - 67,752
+       - 152.90 mV
+       - +0.0%
+     * - trapezoidal, reltol 3e-5, trtol 1
+       - 94,482
+       - 153.31 mV
+       - +0.3%
+     * - trapezoidal, reltol 1e-5, trtol 1
+       - 127,711
+       - 153.82 mV
+       - +0.6%
 
-On commit 5eb6d0b, timed alone on one thread while other work shared the machine, the resolution
-bench took 23 to 27 s a corner, the logic bench 72 s and the flow 189 s of CPU.
+  A run at reltol 1e-6 stopped with a time step too small in the signal bit and is not listed.
+  The chosen setting costs 43% more iterations in the signal bit than the old one and is the
+  cheapest within 1%. The chain's bits need only their sign, and the trapezoidal rule at
+  reltol 1e-3 gives them with a fifth of the old iterations; the chain no longer prints an
+  integrated signal. Candidates for the clocked phases, on the deck of commit c635ef0 with the
+  old timeline, each held the residual and the tone shift within 0.01 mV of that deck's run at
+  the bench's setting (their signal bits, still under gear at trtol 7, scattered by 1.3% as the
+  trajectory moved that setting's error) and saved little: a step limit of 2.5 ns instead of 0.9 ns 4.5% of the clocked
+  phases' Newton iterations, a sine clock source in place of the pulse 3.6%, abstol 1e-11 1.0%,
+  vntol 1e-5 0.7%, and KLU none in iterations and about 1% in time. None was taken: the step limit
+  is one of the two that keep the clocked runs from stopping (time step too small, above), and the
+  others are within the scatter of the time measurement.
 
-The sign-off run of 1dee3ba, with the step hold after each strobe, took 5593 s wall (93.2 minutes)
-on 8 cores with a CPU sum of 37821 s (10.51 CPU hours), and every run ended. Its runs took, while
-sharing the cores: calibration 905 to 1267 s (median 1029 s, 27 runs, 28454 s in all), chain 1996
-to 2167 s (6296 s), power 130 s, start-up 90 to 98 s, the chain's stability 26 to 28 s, the
-stability of ota_tia 94 to 141 s and of the squarer 18 to 25 s, and the planted ota_tia fault 79
-to 121 s; the simulation runs sum to 36035 s (10.0 CPU hours).
+Runs of the sign-off run of a57ebfa
+  `.ci/run` on a clean clone of commit a57ebfa with an empty HOME, 8 cores: 3515 s wall
+  (58.6 minutes), CPU sum 25398 s (7.05 CPU hours), every run ended and every row was met. A run's
+  time runs from its deck's start to its last file while the other runs share the cores, and each
+  run is one ngspice thread, so it is close to its CPU time.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Count
+       - Each, s
+       - Sum, s
+     * - calibration
+       - 27
+       - 701 to 836, median 783
+       - 20757
+     * - chain
+       - 3
+       - 705 to 752
+       - 2168
+     * - model (block decks, .noise and two transistor bits)
+       - 3
+       - 271 to 278
+       - 827
+     * - start-up
+       - 3
+       - 69 to 73
+       - 212
+     * - power
+       - 1
+       - 111
+       - 111
+     * - model_margin
+       - 3
+       - 27 to 32
+       - 89
+     * - stability under macorel.toml, squarer.toml, ota_tia.toml
+       - 9
+       - 20 to 24, 22 to 24, 75 to 115
+       - 409
+     * - resolution
+       - 3
+       - 15 to 20
+       - 51
+     * - logic, flow
+       - 2
+       - 58, 153
+       - 211
+
+  The planted faults' reruns and the builds make up the rest of the CPU sum. The calibration runs
+  take 82% of it. Eight runs at once cost each more than fewer do:
+  the nominal tt calibration of the same deck took 542 s beside two other runs and 783 s (median of
+  its corner's nine) in the sign-off run.
+
+  Computed from Newton iterations at the 2.93 ms an iteration that the calibration runs took in
+  that run: a clocked microsecond costs 46 s (15,900 iterations), a microsecond of the signal bit
+  under the trapezoidal rule at trtol 1 375 s (128,000), and one of the chain's bits at reltol 1e-3
+  51 s (17,300).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Clocked us each
+       - 2.44 GHz us each
+       - CPU hours
+     * - calibration
+       - 27
+       - 12.59
+       - 0.53
+       - 5.9
+     * - chain
+       - 3
+       - 8.45
+       - 4.57
+       - 0.5
+     * - the rest, measured
+       - 
+       - 
+       - 
+       - 0.7
+
+  The budget of 4 CPU hours would need the calibration runs at about 360 s each, under half of
+  what 13 votes, four tone phases, the signal bit and the supply move cost at these rates, so
+  signoff/pending keeps the row ci-time-two-cores. The sign-off run of 1dee3ba, before these cuts,
+  took 5593 s wall and 10.51 CPU hours.

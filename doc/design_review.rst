@@ -259,7 +259,8 @@ U3 to U6 and U10 to U12 are open and planned next.
      - The whole sign-off run took 93 minutes on 8 cores and 10.5 CPU hours, 78% of CI's cap.
      - Profile by phase and device class; a search step ends on its first majority; each trim bit
        one device of 2^k unit fingers; the supply move and the chain's timeline shortened; the
-       2.44 GHz phases on the trapezoidal rule. Open while the run exceeds 4 CPU hours.
+       2.44 GHz phases on the trapezoidal rule. The sign-off run of a57ebfa took 58.6 minutes
+       and 7.05 CPU hours; open while the run exceeds 4 CPU hours, and above the 6 of the next bar.
      - run-time tables in the design notes; .ci/run's CPU sum; row ci-time-two-cores
    * - U3
      - serious

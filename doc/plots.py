@@ -16,7 +16,8 @@ OUTPUT = pathlib.Path(__file__).resolve().parent / "plots"
 def chain(folder):
     data = waves.read(folder / "chain" / "tt" / "chain.txt")
     time = data["time"] * 1e6
-    shown = time > 11.4
+    sync = waves.crossings(time, data["sync"], np.median(data["vdd_die"]) / 2, rising=True)
+    shown = time > sync[0] - 0.6
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True)
     axes[0].plot(time[shown], 1e3 * data["int_diff"][shown], linewidth=0.7)
     axes[0].set_ylabel("integrator (mV)")
