@@ -163,11 +163,10 @@ def bench_bits(tone, signal, settled):
     moves the supply; the verify bit is the last quiet one before the tone and the moved bit the
     first quiet one whose window opens at the moved supply. tone, signal and settled flag each bit.
     """
-    kinds = ["tone" if toned else "signal" if signalled else "quiet" for toned, signalled in zip(tone, signal)]
-    toned = [index for index, kind in enumerate(kinds) if kind == "tone"]
-    signalled = [index for index, kind in enumerate(kinds) if kind == "signal"]
-    if any(tone[index] and signal[index] for index in range(len(kinds))):
+    if any(toned and signalled for toned, signalled in zip(tone, signal)):
         raise waves.MeasurementError("a bit integrated the supply tone and the signal together")
+    toned = [index for index, flag in enumerate(tone) if flag]
+    signalled = [index for index, flag in enumerate(signal) if flag]
     if len(toned) != 4 or toned != list(range(toned[0], toned[0] + 4)):
         raise waves.MeasurementError(f"bits {toned} after calibration carry the tone, expected four in a row")
     if len(signalled) != 1 or signalled[0] != toned[-1] + 1:
@@ -176,7 +175,7 @@ def bench_bits(tone, signal, settled):
     if toned[0] == 0:
         raise waves.MeasurementError("the tone started before a quiet bit after calibration, "
                                      "so the search ran into the tone")
-    moved = [index for index in range(signalled[0] + 1, len(kinds)) if settled[index]]
+    moved = [index for index in range(signalled[0] + 1, len(settled)) if settled[index]]
     if not moved:
         raise waves.MeasurementError("no quiet bit after the supply reached its moved value")
     return Bits(verify=toned[0] - 1, tone=toned, signal=signalled[0], moved=moved[0])
